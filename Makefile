@@ -1,0 +1,46 @@
+# laith-residue: 10-bit SAR ADC hard macro, IHP SG13G2.
+#   make            the main job: the sequencer RTL, then one whole-ADC run at
+#                   typical (adc_dc through signoff sim), printing its codes
+#   make test       the measurement code's tests
+#   make signoff    the whole sign-off (what CI runs)
+#   make BENCH      one bench at typical (CORNER=... for another corner)
+#   make crossings  each block's shortest bench at the crossings of the ranges
+SHELL := /bin/bash
+CONFIG ?= signoff/adc.toml
+CORNER ?= tt_27C_1v20
+JOBS ?= $(shell nproc)
+BENCHES := adc_dc adc_trim adc_osr integ_step bit_cycle \
+           opamp_ac opamp_ug bias_start vth_l switch_ron switch_stress \
+           cmp_delay cmp_noise cmp_offset trim_steps
+
+.PHONY: all rtl test signoff crossings clean $(BENCHES)
+
+all: rtl
+	signoff sim $(CONFIG) adc_dc --corner $(CORNER) --out build/sim/adc_dc -j 1
+
+rtl: build/rtl/sar_seq.vvp
+
+build/rtl/sar_seq.vvp: rtl/sar_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+test:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG) -j $(JOBS)
+
+$(BENCHES): rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@ -j 1
+
+# The crossings that the ranges allow, outside CI: slow and cold, fast and
+# hot at the low supply. Results are recorded in docs/crossings.md.
+CROSS_BENCHES := opamp_ac opamp_ug bias_start switch_ron cmp_delay trim_steps integ_step
+crossings: rtl
+	for b in $(CROSS_BENCHES); do \
+	  signoff sim $(CONFIG) $$b --corner ss_m40C_1v08 --out build/cross/$$b-ss_m40C -j 1; \
+	  signoff sim $(CONFIG) $$b --corner ff_85C_1v32 --at vdd=1.08 --out build/cross/$$b-ff_85C_1v08 -j 1; \
+	done
+
+clean:
+	rm -rf build

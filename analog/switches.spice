@@ -1,0 +1,247 @@
+* switches: the eight switches of the two-capacitor DAC, each with its inverter drivers; NMOS gates lifted by a bootstrap cap.
+* Ports: VIN (0.25..0.85 V) VREFM (0.55) VREFN (0.25) A B C1T VG F VOP (nodes 0..VDD); P1 P2 P3 P4 P6 PM PR PF logic phases
+*   (VDD closes); VDD 1.08..1.32 V, VSS 0. phi4 VIN-A, phiM VREFM-A, phi3 VREFN-A (plain), phi2 C1T-A, phi1 C1T-VREFM,
+*   phi6 B-VG, phiF F-VOP, phiR VOP-VG. Budget: Ron at ss_m40C_1v08 phiM phi2 phi6 phiF <= 400, phiR <= 2k, phi3 <= 10k,
+*   phi1 phi4 <= 20k ohm; every gate-to-terminal voltage <= 1.65 V. Junction areas come from the kit's pre-layout formulas (ng=1).
+*
+* Lifted gate (one bootstrap per switch, recharged in every off phase): off, MC charges Y to VDD and MXL holds X at VSS;
+* on, MT joins Y to the gate G and MXS joins X to the lift source LS, so G = LS + k*VDD with k = Cb/(Cb + gate load).
+* LS is VREFM for every lifted switch except phi4, where LS is node A (the A side of the switch): A starts at VREFN and
+* rises towards VIN, so G - A = k*VDD and G - VIN < k*VDD (the VIN = 0.85 V, A = 0.25 V case never sees VIN + VDD).
+* VOP can sit at either rail when phiR or phiF closes (the op-amp is open for one h before): with LS = VREFM the worst
+* gate-to-terminal is VREFM + k*VDD - 0 V. k, from G read in a short transient of this block alone (not a committed bench):
+* 0.73 at ss_m40C (cmim 1.1x), 0.67 at ff_85C, so
+* the lifted gates reach 1.51 V at ss_m40C with VDD = 1.32 V and 1.44 V at ff_85C_1v32: under 1.65 V against a terminal at 0 V.
+* Tracking VOP would put the gate at VOP + k*VDD, about 2.3 V with VOP at 1.32 V, 2.0 V across to F at 0.25 V: so phiF is
+* lifted from VREFM too.
+* MGC (gate at VDD) cascodes the gate pull-down so that no drain-source sees more than G - (VDD - Vt).
+* Drivers: b_s = not Ps drives the PMOS gate and the pull-downs; d_s = Ps buffered starts the bootstrap.
+* Dummies (half W, S = D on the node, opposite phase, NMOS gate lifted by its own bootstrap on the opposite phase): phi6 on B,
+* phiF on F, phiR on VG, phi2 on C1T and A. phi6's VG side needs none: VG is driven in unity gain when phi6 opens.
+.subckt switches VIN VREFM VREFN A B C1T VG F VOP P1 P2 P3 P4 P6 PM PR PF VDD VSS
+*
+* ---- phi4: VIN-A, Ron <= 20 kohm (sampling, 11 h = 2.75 us into 10 pF: 13.7 tau at 20 kohm); lifted from A ----------
+* N: 1u: 3.8 kohm worst over VIN at ss_m40C_1v08 (Vgs = k*VDD = 0.79 V; switch_ron); P: 0.5u
+XMN4 VIN g_4 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMP4 VIN b_4 A VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* drivers: minimum inverters (load: one 0.5u PMOS gate and the bootstrap's 1u pull-downs, under 5 fF)
+XNI4A b_4 P4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPI4A b_4 P4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNI4B d_4 b_4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPI4B d_4 b_4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* bootstrap: MC/MXL recharge Cb in < 5 ns of the 250 ns off phase; MT/MXS 1-2u settle G in ~1 ns; Cb = 30 fF for k = 0.73
+XMC4  y_4 g_4 VDD y_4 sg13_lv_pmos w=1u l=0.13u ng=1
+XMXL4 x_4 b_4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMXS4 x_4 g_4 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMT4  g_4 p_4 y_4 y_4 sg13_lv_pmos w=2u l=0.13u ng=1
+XMPL4 p_4 g_4 x_4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPS4 p_4 d_4 x_4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPH4 p_4 d_4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMGC4 g_4 VDD q_4 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMGD4 q_4 b_4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCB4  y_4 x_4 cap_cmim w=4.5u l=4.5u
+*
+* ---- phiM: VREFM-A, Ron <= 400 ohm (MSB transfer); lifted from VREFM -------------------------------------------------
+* N: 7u: 315 ohm at 0.55 V at ss_m40C_1v08 (Vgs = k*VDD = 0.79 V; switch_ron); P: 1.4u, a fifth, helps at tt/ff only
+XMNM VREFM g_m A VSS sg13_lv_nmos w=7u l=0.13u ng=1
+XMPM VREFM b_m A VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
+XNIMA b_m PM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPIMA b_m PM VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XNIMB d_m b_m VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPIMB d_m b_m VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* bootstrap as phi4; Cb = 69 fF for k = 0.73 with the 7u gate (about 20 fF) and the bootstrap's own 12 fF
+XMCM  y_m g_m VDD y_m sg13_lv_pmos w=1u l=0.13u ng=1
+XMXLM x_m b_m VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMXSM x_m g_m VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMTM  g_m p_m y_m y_m sg13_lv_pmos w=2u l=0.13u ng=1
+XMPLM p_m g_m x_m VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPSM p_m d_m x_m VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPHM p_m d_m VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMGCM g_m VDD q_m VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMGDM q_m b_m VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCBM  y_m x_m cap_cmim w=6.8u l=6.8u
+*
+* ---- phi3: VREFN-A, plain NMOS, Ron <= 10 kohm --------------------------------------------------------------------
+* N: 1u gives 2.4 kohm at 0.25 V (Vgs = VDD - 0.25 = 0.83 V at ss_m40C_1v08); a PMOS would be off at 0.25 V
+XMN3 VREFN d_3 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNI3A b_3 P3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPI3A b_3 P3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNI3B d_3 b_3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPI3B d_3 b_3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+*
+* ---- phi2: C1T-A, Ron <= 400 ohm (charge sharing); lifted from VREFM (charge for the bootstrap comes from VREFM,
+* never from the floating C1T-A pair) ---------------------------------------------------------------------------------
+* N: 7u: 293 ohm worst (0.55 V) at ss_m40C_1v08; P: 1.4u
+XMN2 C1T g_2 A VSS sg13_lv_nmos w=7u l=0.13u ng=1
+XMP2 C1T b_2 A VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
+XNI2A b_2 P2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPI2A b_2 P2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XNI2B d_2 b_2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPI2B d_2 b_2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMC2  y_2 g_2 VDD y_2 sg13_lv_pmos w=1u l=0.13u ng=1
+XMXL2 x_2 b_2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMXS2 x_2 g_2 VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMT2  g_2 p_2 y_2 y_2 sg13_lv_pmos w=2u l=0.13u ng=1
+XMPL2 p_2 g_2 x_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPS2 p_2 d_2 x_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPH2 p_2 d_2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMGC2 g_2 VDD q_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMGD2 q_2 b_2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCB2  y_2 x_2 cap_cmim w=6.8u l=6.8u
+* dummies on C1T and on A: N 3.5u and P 0.7u each (half of the switch on each side), S = D on the node, gate lifted
+* from VREFM while phi2 is open. C1T keeps the charge of phi2's opening into the next bit, and the floating C1T-A pair
+* lends the channel charge while phi2 is closed: a half dummy on each side returns it at closing and takes it at opening.
+XDN2C C1T e_2 C1T VSS sg13_lv_nmos w=3.5u l=0.13u ng=1
+XDP2C C1T d_2 C1T VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+XDN2A A e_2 A VSS sg13_lv_nmos w=3.5u l=0.13u ng=1
+XDP2A A d_2 A VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+XEC2  ye_2 e_2 VDD ye_2 sg13_lv_pmos w=1u l=0.13u ng=1
+XEXL2 xe_2 d_2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEXS2 xe_2 e_2 VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XET2  e_2 pe_2 ye_2 ye_2 sg13_lv_pmos w=2u l=0.13u ng=1
+XEPL2 pe_2 e_2 xe_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEPS2 pe_2 b_2 xe_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEPH2 pe_2 b_2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XEGC2 e_2 VDD qe_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEGD2 qe_2 d_2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEB2  ye_2 xe_2 cap_cmim w=6.2u l=6.2u
+*
+* ---- phi1: C1T-VREFM, Ron <= 20 kohm (charges C1 to V0 over 12 h); lifted from VREFM --------------------------------
+* N: 0.5u: 7.9 kohm at 0.55 V at ss_m40C_1v08; P: 0.5u
+XMN1 C1T g_1 VREFM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP1 C1T b_1 VREFM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XNI1A b_1 P1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPI1A b_1 P1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNI1B d_1 b_1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPI1B d_1 b_1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMC1  y_1 g_1 VDD y_1 sg13_lv_pmos w=1u l=0.13u ng=1
+XMXL1 x_1 b_1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMXS1 x_1 g_1 VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMT1  g_1 p_1 y_1 y_1 sg13_lv_pmos w=2u l=0.13u ng=1
+XMPL1 p_1 g_1 x_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPS1 p_1 d_1 x_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPH1 p_1 d_1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMGC1 g_1 VDD q_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMGD1 q_1 b_1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCB1  y_1 x_1 cap_cmim w=4.5u l=4.5u
+*
+* ---- phi6: B-VG, Ron <= 400 ohm (in series with every transfer); lifted from VREFM; half-size dummy on B -------------
+* N: 7u: 310 ohm at 0.55 V at ss_m40C_1v08; P: 1.4u
+XMN6 B g_6 VG VSS sg13_lv_nmos w=7u l=0.13u ng=1
+XMP6 B b_6 VG VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
+XNI6A b_6 P6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPI6A b_6 P6 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XNI6B d_6 b_6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPI6B d_6 b_6 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMC6  y_6 g_6 VDD y_6 sg13_lv_pmos w=1u l=0.13u ng=1
+XMXL6 x_6 b_6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMXS6 x_6 g_6 VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMT6  g_6 p_6 y_6 y_6 sg13_lv_pmos w=2u l=0.13u ng=1
+XMPL6 p_6 g_6 x_6 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPS6 p_6 d_6 x_6 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPH6 p_6 d_6 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMGC6 g_6 VDD q_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMGD6 q_6 b_6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCB6  y_6 x_6 cap_cmim w=6.8u l=6.8u
+* dummy on B: N 3.5u and P 0.7u (half of the switch), S = D = B; its gate lifted from VREFM while phi6 is open
+XDN6 B e_6 B VSS sg13_lv_nmos w=3.5u l=0.13u ng=1
+XDP6 B d_6 B VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+XEC6  ye_6 e_6 VDD ye_6 sg13_lv_pmos w=1u l=0.13u ng=1
+XEXL6 xe_6 d_6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEXS6 xe_6 e_6 VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XET6  e_6 pe_6 ye_6 ye_6 sg13_lv_pmos w=2u l=0.13u ng=1
+XEPL6 pe_6 e_6 xe_6 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEPS6 pe_6 b_6 xe_6 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEPH6 pe_6 b_6 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XEGC6 e_6 VDD qe_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEGD6 qe_6 d_6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEB6  ye_6 xe_6 cap_cmim w=5.3u l=5.3u
+*
+* ---- phiF: F-VOP, Ron <= 400 ohm at 0.25..0.85 V; lifted from VREFM (see header); half-size dummy on F -------------
+* N: 7u carries 0.25 and 0.55 V; P: 16u carries 0.85 V, where the NMOS has 0.5 V of Vgs (4.9 kohm.um at Vsg 0.85 V,
+* ss_m40C): 353 ohm worst (0.85 V) at ss_m40C_1v08
+XMNF F g_f VOP VSS sg13_lv_nmos w=7u l=0.13u ng=1
+XMPF F b_f VOP VDD sg13_lv_pmos w=16u l=0.13u ng=1
+* drivers: the 16u PMOS gate is about 35 fF: first inverter 2u/4u
+XNIFA b_f PF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPIFA b_f PF VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XNIFB d_f b_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPIFB d_f b_f VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMCF  y_f g_f VDD y_f sg13_lv_pmos w=1u l=0.13u ng=1
+XMXLF x_f b_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMXSF x_f g_f VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMTF  g_f p_f y_f y_f sg13_lv_pmos w=2u l=0.13u ng=1
+XMPLF p_f g_f x_f VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPSF p_f d_f x_f VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPHF p_f d_f VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMGCF g_f VDD q_f VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMGDF q_f b_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCBF  y_f x_f cap_cmim w=6.8u l=6.8u
+* dummy on F: N 3.5u and P 8u, S = D = F
+XDNF F e_f F VSS sg13_lv_nmos w=3.5u l=0.13u ng=1
+XDPF F d_f F VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XECF  ye_f e_f VDD ye_f sg13_lv_pmos w=1u l=0.13u ng=1
+XEXLF xe_f d_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEXSF xe_f e_f VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XETF  e_f pe_f ye_f ye_f sg13_lv_pmos w=2u l=0.13u ng=1
+XEPLF pe_f e_f xe_f VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEPSF pe_f b_f xe_f VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEPHF pe_f b_f VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XEGCF e_f VDD qe_f VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEGDF qe_f d_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEBF  ye_f xe_f cap_cmim w=5.3u l=5.3u
+*
+* ---- phiR: VOP-VG, Ron <= 2 kohm (unity-gain reset); lifted from VREFM; half-size dummy on VG -------------------------
+* N: 2.5u: 1.0 kohm at 0.55 V at ss_m40C_1v08; P: 1u
+XMNR VOP g_r VG VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+XMPR VOP b_r VG VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNIRA b_r PR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPIRA b_r PR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNIRB d_r b_r VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPIRB d_r b_r VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMCR  y_r g_r VDD y_r sg13_lv_pmos w=1u l=0.13u ng=1
+XMXLR x_r b_r VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMXSR x_r g_r VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMTR  g_r p_r y_r y_r sg13_lv_pmos w=2u l=0.13u ng=1
+XMPLR p_r g_r x_r VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPSR p_r d_r x_r VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPHR p_r d_r VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMGCR g_r VDD q_r VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMGDR q_r b_r VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCBR  y_r x_r cap_cmim w=5.3u l=5.3u
+* dummy on VG: N 1.25u and P 0.5u, S = D = VG
+XDNR VG e_r VG VSS sg13_lv_nmos w=1.25u l=0.13u ng=1
+XDPR VG d_r VG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XECR  ye_r e_r VDD ye_r sg13_lv_pmos w=1u l=0.13u ng=1
+XEXLR xe_r d_r VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEXSR xe_r e_r VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XETR  e_r pe_r ye_r ye_r sg13_lv_pmos w=2u l=0.13u ng=1
+XEPLR pe_r e_r xe_r VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEPSR pe_r b_r xe_r VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEPHR pe_r b_r VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XEGCR e_r VDD qe_r VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEGDR qe_r d_r VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEBR  ye_r xe_r cap_cmim w=4.5u l=4.5u
+*
+* ---- junction balance of A and C1T (they share charge: an imbalance is a C1/C2 ratio error) ------------------------
+* A holds NMOS junctions of 17u (phi4 1u + its MXS 1u, phiM 7u, phi3 1u, phi2 7u) and PMOS of 3.3u (0.5 + 1.4 + 1.4);
+* C1T holds 7.5u NMOS (phi2 7u, phi1 0.5u) and 1.9u PMOS; phi2's dummies add 2 x 3.5u N and 2 x 0.7u P to each side.
+* Off devices with S = D = C1T add 2 x 4.75u NMOS and 2 x 0.7u PMOS junction (no channel path: no leakage off C1T).
+XJN1 C1T VSS C1T VSS sg13_lv_nmos w=4.75u l=0.13u ng=1
+XJP1 C1T VDD C1T VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+*
+* ---- estimated wire loads ------------------------------------------------------------------------------------------
+* A and C1T: equal 150 um runs of Metal2 from the switch column to the DAC array at about 0.1 fF/um
+XWA   A   VSS cparasitic c=15f
+XWC1T C1T VSS cparasitic c=15f
+* B, VG, F, VOP: about 100 um each to the DAC and the op-amp
+XWB   B   VSS cparasitic c=10f
+XWVG  VG  VSS cparasitic c=10f
+XWF   F   VSS cparasitic c=10f
+XWVOP VOP VSS cparasitic c=10f
+* lifted gates of the 7u switches: about 20 um from Cb to the gate, and Cb's top-plate fringe
+XWGM g_m VSS cparasitic c=3f
+XWG2 g_2 VSS cparasitic c=3f
+XWG6 g_6 VSS cparasitic c=3f
+XWGF g_f VSS cparasitic c=3f
+.ends switches

@@ -1,0 +1,286 @@
+"""Tests of the bench measurements: known answers, both orders, broken input."""
+import numpy as np
+import pytest
+
+from tools.adcmeas import codes as C
+from tools.adcmeas.wave import WaveError, read_wrdata, rising_edges
+
+VDD = 1.2
+
+
+def write_table(path, cols):
+    names = list(cols)
+    data = np.column_stack([cols[n] for n in names])
+    with open(path, "w") as fh:
+        fh.write(" ".join(names) + "\n")
+        for row in data:
+            fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def eoc_table(codes, period=64e-6, dt=10e-9):
+    """EOC pulses of 500 ns, bits held from each EOC rise to the next."""
+    n = int(round((len(codes) * period + 2e-6) / dt))
+    t = np.arange(n) * dt
+    cols = {"time": t, "v(eoc)": np.zeros(n)}
+    for b in range(10):
+        cols[f"v(d{b})"] = np.zeros(n)
+    for k, code in enumerate(codes):
+        t0 = 1e-6 + k * period
+        on = (t >= t0) & (t < t0 + 500e-9)
+        cols["v(eoc)"][on] = VDD
+        hold = t >= t0
+        for b in range(10):
+            cols[f"v(d{b})"][hold] = VDD * ((code >> b) & 1)
+    return cols
+
+
+def test_read_and_decode_known_codes(tmp_path):
+    p = tmp_path / "codes.txt"
+    write_table(p, eoc_table([64, 320, 703, 960, 512, 1]))
+    tab = read_wrdata(p, need=["v(eoc)", "v(d9)"])
+    _, got = C.decode(tab, VDD)
+    assert got == [64, 320, 703, 960, 512, 1]   # 512 and 1 catch a swapped bit order
+
+
+def test_missing_file_and_column_fail(tmp_path):
+    with pytest.raises(WaveError):
+        read_wrdata(tmp_path / "none.txt")
+    p = tmp_path / "c.txt"
+    write_table(p, {"time": np.arange(5.0), "v(a)": np.ones(5)})
+    with pytest.raises(WaveError):
+        read_wrdata(p, need=["v(eoc)"])
+
+
+def test_garbled_and_nan_rows_fail(tmp_path):
+    p = tmp_path / "g.txt"
+    p.write_text("time v(eoc)\n0 0\n1e-9 x\n2e-9 0\n")
+    with pytest.raises(WaveError):
+        read_wrdata(p)
+    p.write_text("time v(eoc)\n0 0\n1e-9 nan\n2e-9 0\n")
+    with pytest.raises(WaveError):
+        read_wrdata(p)
+    p.write_text("time v(eoc)\n0 0\n1e-9\n2e-9 0\n")
+    with pytest.raises(WaveError):
+        read_wrdata(p)
+
+
+def test_undecided_bit_fails():
+    cols = eoc_table([5])
+    cols["v(d2)"][:] = 0.6
+    with pytest.raises(WaveError):
+        C.decode(cols, VDD)
+
+
+def test_rising_edge_is_interpolated_and_not_falling():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 0.0])
+    assert rising_edges(t, v, 0.25) == pytest.approx([0.25])
+
+
+def test_fit_removes_offset_and_gain_only():
+    ideal = np.array([64, 320, 703, 960])
+    assert C.fit_error(ideal, 2 * ideal + 7)[0] == pytest.approx(0, abs=1e-9)
+    # a 3 LSB bow at one code: least-squares residuals of [0, 3, 0, 0]
+    y = ideal + np.array([0, 3, 0, 0])
+    err, _, _ = C.fit_error(ideal, y)
+    x = ideal.astype(float)
+    g, o = np.polyfit(x, y, 1)
+    assert err == pytest.approx(np.max(np.abs(y - o - g * x)))
+    assert 1.5 < err < 3.0
+    with pytest.raises(ValueError):
+        C.fit_error([1, 2], [1, 2])
+    with pytest.raises(ValueError):
+        C.fit_error([5, 5, 5], [1, 2, 3])
+
+
+def strobe_table(vals, t0=0.0, vdd=VDD):
+    dt = 10e-9
+    n = 2000
+    t = t0 + np.arange(n) * dt
+    st = np.zeros(n)
+    vop = np.full(n, 0.55)
+    for k, s in enumerate(vals):
+        i = 100 + 150 * k
+        st[i:i + 25] = vdd
+        vop[i - 50:i + 50] = 0.55 + s
+    return {"time": t, "v(strobe)": st, "v(xcore.vop)": vop, "v(vrefm)": np.full(n, 0.55)}
+
+
+def test_width_511_from_strobes():
+    lsb = C.LSB_V
+    s = np.array([-0.7, 0.3, 0.2, 0.1, 0.2, 0.3, 0.1, 0.2, 0.1, 0.6]) * lsb
+    tab = strobe_table(s)
+    got = C.strobe_values(tab, VDD, 0, 1)
+    assert got == pytest.approx(s, abs=1e-9)
+    assert C.width_511(511, got) == pytest.approx(1.3)
+    with pytest.raises(ValueError):
+        C.width_511(512, got)
+    with pytest.raises(ValueError):            # MSB strobe says code >= 512
+        C.width_511(511, -got)
+    with pytest.raises(ValueError):
+        C.width_511(511, got[:9])
+
+
+def test_thresholds():
+    lsb = C.LSB_V
+    vin = 0.55
+    s = np.zeros(10)
+    s[0], s[-1] = -0.4 * lsb, -0.2 * lsb
+    th = C.thresholds(vin, 510, s)
+    assert th[512] == pytest.approx(vin + 0.4 * lsb)
+    assert th[511] == pytest.approx(vin + 0.2 * lsb)
+
+
+def test_trim_code_both_orders():
+    # width 0.6 LSB at code 4, 1.4 at code 12: 1.0 at code 8
+    assert C.trim_code(4, 0.6, 12, 1.4)[0] == 8
+    assert C.trim_code(12, 1.4, 4, 0.6)[0] == 8
+    # width 1.5 at code 8 and 1.25 at code 12: 1.0 at code 16, clipped to 15
+    code, best, slope = C.trim_code(8, 1.5, 12, 1.25)
+    assert (code, best) == (15, pytest.approx(16.0)) and slope == pytest.approx(-0.0625)
+    with pytest.raises(ValueError):
+        C.trim_code(8, 1.0, 8, 1.1)
+
+
+def test_code_centre():
+    assert C.code_centre_v(0) == pytest.approx(0.25 + 0.5 * 0.6 / 1024)
+    assert C.code_centre_v(1023) == pytest.approx(0.85 - 0.5 * 0.6 / 1024)
+
+
+def test_share_ratio_known_and_order():
+    tab = strobe_table(np.zeros(10))
+    n = tab["time"].size
+    tab["v(vrefn)"] = np.full(n, 0.25)
+    # C1/C2 = 1.01: A - VREFN = 0.3 * 1.01 / 2.01
+    tab["v(xcore.a)"] = np.full(n, 0.25 + 0.3 * 1.01 / 2.01)
+    assert C.share_ratio(tab, VDD, 0, 1) == pytest.approx(1.01, rel=1e-9)
+    tab["v(xcore.a)"] = np.full(n, 0.25 + 0.3 * 0.99 / 1.99)
+    assert C.share_ratio(tab, VDD, 0, 1) == pytest.approx(0.99, rel=1e-9)
+    tab["v(xcore.a)"] = np.full(n, 0.6)
+    with pytest.raises(WaveError):
+        C.share_ratio(tab, VDD, 0, 1)
+
+
+from tools.adcmeas import cycle as Y
+
+
+def frame_table(errors_keep, errors_step, code, h=250e-9, dt=5e-9):
+    """VOP of ten bit slots with given cycle errors; strobe at h5 of each slot."""
+    t0 = 1e-6
+    n = int(round((t0 + 10 * 24 * h + 2e-6) / dt))
+    t = np.arange(n) * dt
+    st = np.zeros(n)
+    vop = np.full(n, 0.55)
+    level = 0.55
+    for j in range(10):
+        s0 = t0 + j * 24 * h
+        bit = (code >> (9 - j)) & 1
+        share = 0.01 / (j + 1)
+        on = (t >= s0 + 5 * h) & (t < s0 + 6 * h)
+        st[on] = 1.2
+        after = t >= s0
+        vop[after] = level - share            # share and transfer
+        later = t >= s0 + 8 * h
+        if bit:
+            level = level - share + errors_keep.get(j + 1, 0.0)
+        else:
+            level = level + errors_step.get(j + 1, 0.0)
+        vop[later] = level
+    return {"time": t, "v(strobe)": st, "v(xcore.vop)": vop}
+
+
+def test_bit_cycle_errors_known():
+    code = 0b1010101010
+    tab = frame_table({3: 12e-6, 9: -25e-6}, {4: 40e-6, 10: -7e-6}, code)
+    kept, stepped = Y.bit_cycle_errors(tab, 1.2, code, 0, 1)
+    kd, sd = dict(kept), dict(stepped)
+    assert sorted(kd) == [1, 3, 5, 7, 9] and sorted(sd) == [2, 4, 6, 8, 10]
+    assert kd[3] == pytest.approx(12e-6, abs=1e-9) and kd[9] == pytest.approx(-25e-6, abs=1e-9)
+    assert sd[4] == pytest.approx(40e-6, abs=1e-9) and sd[10] == pytest.approx(-7e-6, abs=1e-9)
+    assert kd[1] == pytest.approx(0, abs=1e-9)
+    assert Y.worst(kept) == (9, pytest.approx(-25e-6, abs=1e-9))
+    assert Y.worst(list(reversed(kept)))[0] == 9
+    with pytest.raises(ValueError):
+        Y.worst([])
+
+
+def test_bit_cycle_needs_ten_strobes():
+    code = 0b1010101010
+    tab = frame_table({}, {}, code)
+    with pytest.raises(WaveError):
+        Y.bit_cycle_errors(tab, 1.2, code, 0, 2e-6)
+
+
+def test_step_error():
+    t = np.linspace(0, 2e-6, 2001)
+    tau = 20e-9
+    v = 0.3 * (1 - np.exp(-t / tau))
+    got = Y.step_error(t, v, 0.0, 200e-9, 1.9e-6)
+    assert got == pytest.approx(0.3 * np.exp(-10), rel=1e-2)
+    with pytest.raises(ValueError):
+        Y.step_error(t, v, 0.0, 200e-9, 100e-9)
+
+
+def sar_strobes(x_lsb, slot_err_lsb):
+    """Comparator inputs (in LSB) of an ideal serial-DAC conversion in which
+    every slot adds slot_err_lsb to VOP after its strobe, whatever the decision.
+    x_lsb is VIN - VREFM. Returns (code, strobes in LSB)."""
+    r, code, s = x_lsb, 0, []
+    for k in range(10):
+        v = r if k == 0 else r - 512 / 2 ** k
+        s.append(v)
+        bit = v >= 0
+        code = (code << 1) | bit
+        if k == 0:
+            r = (v if bit else v + 512) + slot_err_lsb
+        else:
+            r = (v if bit else r) + slot_err_lsb
+    return code, np.array(s)
+
+
+def test_width_sees_errors_equal_in_every_slot():
+    # +30 uV (0.051 LSB) after every strobe: code 511 is 1 + 9 * 0.051 wide,
+    # which a difference of final residues would read as 1.00.
+    d = 30e-6 / C.LSB_V
+    code, s = sar_strobes(-0.5, d)
+    assert code == 511
+    assert C.width_511(code, s * C.LSB_V) == pytest.approx(1 + 9 * d, abs=1e-9)
+    code, s = sar_strobes(-1.3, d)          # still 511, same width
+    assert code == 511 and C.width_511(code, s * C.LSB_V) == pytest.approx(1 + 9 * d)
+    code, s = sar_strobes(-1.5, d)          # below the start of 511
+    assert code == 510
+    code, s = sar_strobes(-0.5, 0.0)
+    assert C.width_511(code, s * C.LSB_V) == pytest.approx(1.0)
+
+
+from tools import adc_trim
+
+
+def model_conv(offset_v, slot_err_v=0.0, calls=None):
+    """A conversion of the charge-level model with a comparator offset."""
+    def conv(vin, trim):
+        if calls is not None:
+            calls.append(vin)
+        x = (vin - 0.55 - offset_v) / C.LSB_V
+        code, s = sar_strobes(x, slot_err_v / C.LSB_V)
+        return code, s * C.LSB_V
+    return conv
+
+
+@pytest.mark.parametrize("offset_mv", [10.0, -10.0, 0.0, 0.2])
+def test_midscale_search_with_planted_comparator_offset(offset_mv):
+    # a comparator offset of 10 mV (17 LSB) puts the nominal input near code 494
+    # or 528; the search must still end on 511 and read its width.
+    calls = []
+    w = adc_trim.midscale_width(8, model_conv(offset_mv * 1e-3, 30e-6, calls))
+    assert w == pytest.approx(1 + 9 * 30e-6 / C.LSB_V, abs=1e-6)
+    assert len(calls) <= 3
+
+
+def test_midscale_search_fails_when_511_is_missing():
+    def conv(vin, trim):      # a converter that never gives 511
+        code = 510 if vin < 0.55 else 512
+        s = np.full(10, -0.1 * C.LSB_V if code < 512 else 0.1 * C.LSB_V)
+        return code, s
+    with pytest.raises(adc_trim.SearchError):
+        adc_trim.midscale_width(8, conv)

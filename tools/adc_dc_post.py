@@ -1,0 +1,34 @@
+"""Post step of bench adc_dc: the four codes and their error after a line fit.
+
+Reads codes.txt (wrdata of v(eoc), v(d9)..v(d0)) in $SIGNOFF_DIR and prints
+code_N for each ideal code N and err_lsb, the worst distance of a code from
+the least-squares line through all four (offset and gain removed). Fails if
+the table is missing or garbled or the conversions are not all there.
+"""
+import os
+import sys
+
+from tools.adcmeas.codes import decode, fit_error
+from tools.adcmeas.wave import read_wrdata
+
+IDEAL = [64, 320, 703, 960]
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    need = ["v(eoc)"] + [f"v(d{b})" for b in range(10)]
+    table = read_wrdata(os.path.join(run, "codes.txt"), need=need)
+    _, codes = decode(table, vdd)
+    if len(codes) != len(IDEAL):
+        sys.exit(f"adc_dc: {len(codes)} conversions in the record, {len(IDEAL)} expected")
+    for ideal, code in zip(IDEAL, codes):
+        print(f"code_{ideal} = {code}")
+    err, offset, gain = fit_error(IDEAL, codes)
+    print(f"fit_offset_lsb = {offset:.4f}")
+    print(f"fit_gain = {gain:.6f}")
+    print(f"err_lsb = {err:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Measurements of the laith-residue ADC benches (product code, tested in tests/)."""

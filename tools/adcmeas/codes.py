@@ -1,0 +1,128 @@
+"""Output codes, strobe values and the figures built on them.
+
+Levels follow architecture.md: VREFN = 0.25 V, span 0.6 V, 10 bits.
+"""
+import numpy as np
+
+from .wave import WaveError, rising_edges, value_at
+
+BITS = 10
+SPAN_V = 0.6
+LSB_V = SPAN_V / 2 ** BITS          # 586 uV
+VREFN_V = 0.25
+EOC_HALF_S = 250e-9                 # EOC is high for one 500 ns cycle
+
+
+def code_centre_v(code):
+    """Input voltage at the centre of a code of the ideal transfer."""
+    return VREFN_V + (np.asarray(code, dtype=float) + 0.5) * LSB_V
+
+
+def decode(table, vdd):
+    """Codes registered at each EOC: bits read in the middle of the EOC pulse.
+
+    A bit that is neither below 0.2 VDD nor above 0.8 VDD raises WaveError.
+    Returns (times of EOC rise, list of int codes).
+    """
+    t = table["time"]
+    edges = rising_edges(t, table["v(eoc)"], 0.5 * vdd)
+    edges = edges[edges + EOC_HALF_S <= t[-1]]
+    codes = []
+    for e in edges:
+        code = 0
+        for b in range(BITS - 1, -1, -1):
+            v = float(value_at(t, table[f"v(d{b})"], e + EOC_HALF_S)[0])
+            if v > 0.8 * vdd:
+                bit = 1
+            elif v < 0.2 * vdd:
+                bit = 0
+            else:
+                raise WaveError(f"bit d{b} at {e:.3e} s is {v:.3f} V, neither 0 nor 1")
+            code = (code << 1) | bit
+        codes.append(code)
+    return edges, codes
+
+
+def fit_error(ideal, codes):
+    """Worst |code - line| after a least-squares line (offset and gain removed).
+
+    Returns (worst error in LSB, offset, gain). Needs three or more points with
+    at least two distinct ideal codes.
+    """
+    x = np.asarray(ideal, dtype=float)
+    y = np.asarray(codes, dtype=float)
+    if x.shape != y.shape or x.size < 3:
+        raise ValueError(f"need three or more code pairs, got {x.size} and {y.size}")
+    if np.ptp(x) == 0:
+        raise ValueError("ideal codes are all equal")
+    gain, offset = np.polyfit(x, y, 1)
+    err = y - (offset + gain * x)
+    return float(np.max(np.abs(err))), float(offset), float(gain)
+
+
+def strobe_values(table, vdd, t_from, t_to):
+    """VOP - VREFM at each STROBE rise in [t_from, t_to): the comparator's input."""
+    t = table["time"]
+    st = rising_edges(t, table["v(strobe)"], 0.5 * vdd)
+    st = st[(st >= t_from) & (st < t_to)]
+    return value_at(t, table["v(xcore.vop)"] - table["v(vrefm)"], st)
+
+
+def width_511(code, strobes):
+    """Width of code 511 in LSB from one conversion that gave 511.
+
+    At the MSB strobe the comparator sees VIN - T512 (T512: start of code 512);
+    at the last strobe it sees VIN - T511 (T511: start of code 511), both with
+    the same comparator offset and the same gain from VIN. So the width
+    T512 - T511 is the last strobe value less the first. Errors that every slot
+    adds after its strobe are inside T511 and show in the width.
+    """
+    if code != 511:
+        raise ValueError(f"code 511 needed, conversion gave {code}")
+    s = np.asarray(strobes, dtype=float)
+    if s.size != BITS:
+        raise ValueError(f"{s.size} strobes in the conversion, {BITS} expected")
+    if not (s[0] < 0 <= s[-1]):
+        raise ValueError(f"strobes disagree with code 511: MSB {s[0]:.6f} V, LSB {s[-1]:.6f} V")
+    return float((s[-1] - s[0]) / LSB_V)
+
+
+def thresholds(vin, code, strobes):
+    """Input thresholds that one conversion reveals, in volts.
+
+    Returns {T512: ..} always (MSB strobe) and the threshold of the last
+    decision, between codes 2P and 2P+1 for the 9-bit prefix P of the code.
+    """
+    s = np.asarray(strobes, dtype=float)
+    if s.size != BITS:
+        raise ValueError(f"{s.size} strobes in the conversion, {BITS} expected")
+    return {512: vin - s[0], (code | 1): vin - s[-1]}
+
+
+def trim_code(code_a, width_a, code_b, width_b, lo=0, hi=15):
+    """Trim code whose midscale width is nearest 1 LSB, by a line through two codes."""
+    if code_a == code_b:
+        raise ValueError("two distinct trim codes needed")
+    slope = (width_b - width_a) / (code_b - code_a)
+    if slope == 0:
+        raise ValueError("midscale width does not move with the trim code")
+    best = code_a + (1.0 - width_a) / slope
+    return int(min(hi, max(lo, round(best)))), float(best), float(slope)
+
+
+def share_ratio(table, vdd, t_from, t_to):
+    """C1/C2 from node A at the first share of C1 with C2 (the second strobe).
+
+    C1 holds V0 = VREFM - VREFN, C2 has A at VREFN; after sharing,
+    A - VREFN = V0 C1 / (C1 + C2), so C1/C2 = (A - VREFN) / (VREFM - A).
+    """
+    t = table["time"]
+    st = rising_edges(t, table["v(strobe)"], 0.5 * vdd)
+    st = st[(st >= t_from) & (st < t_to)]
+    if st.size < 2:
+        raise WaveError(f"{st.size} strobes in the frame, 2 or more needed")
+    a, vn, vm = (float(value_at(t, table[k], st[1])[0])
+                 for k in ("v(xcore.a)", "v(vrefn)", "v(vrefm)"))
+    if not vn < a < vm:
+        raise WaveError(f"node A at {a:.4f} V at the first share, outside VREFN..VREFM")
+    return (a - vn) / (vm - a)
