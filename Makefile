@@ -33,14 +33,13 @@ signoff: rtl
 $(BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@ -j 1
 
-# The crossings that the ranges allow, outside CI: slow and cold, fast and
-# hot at the low supply. Results are recorded in docs/crossings.md.
-CROSS_BENCHES := opamp_ac opamp_ug bias_start switch_ron cmp_delay trim_steps integ_step
+# The crossings that the ranges allow, outside CI (signoff/crossings.toml):
+# slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against
+# transistors. The locked slow-cold corner ss_m40C_1v08 runs in CI.
+CROSS_BENCHES := opamp_ac opamp_ug bias_start switch_ron switch_stress cmp_delay trim_steps integ_step bit_cycle
+CROSS_CORNERS := ss_m40C_1v32,ff_85C_1v08,ss_m40C_1v08_pbcs,ff_85C_1v32_pwcs
 crossings: rtl
-	for b in $(CROSS_BENCHES); do \
-	  signoff sim $(CONFIG) $$b --corner ss_m40C_1v08 --out build/cross/$$b-ss_m40C -j 1; \
-	  signoff sim $(CONFIG) $$b --corner ff_85C_1v32 --at vdd=1.08 --out build/cross/$$b-ff_85C_1v08 -j 1; \
-	done
+	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -30,12 +30,14 @@ XM5 TAIL VBN VSS VSS sg13_lv_nmos w=448u l=2u ng=112
 XM6 OUT X   VDD VDD sg13_lv_pmos w=60u l=1u ng=6
 * M7: second-stage sink, 40 fingers of 4u/2u: ~34 uA at ss_m40C_1v08, ~55 uA at tt; gm6 sets p2 and,
 *     with Rz, the unity-gain frequency of the loaded op-amp (28 fingers gave 11.5 MHz at ss_m40C_1v08).
-XM7 OUT VBN VSS VSS sg13_lv_nmos w=160u l=2u ng=40
+XM7 OUT G7 VSS VSS sg13_lv_nmos w=160u l=2u ng=40
+XCB X G7 cap_cmim w=36.5u l=36.5u
+XRB G7 VBN VSS rhigh w=0.5u l=340u
 * Cc: 9 pF Miller cap, cap_cmim 77.46u x 77.46u = 6000 um2 x 1.5 fF/um2 (noise budget 2kT/(beta*Cc)).
-XCC OUT Z cap_cmim w=77.46u l=77.46u
+XCC OUT Z cap_cmim w=63.25u l=63.25u
 * Rz: nulling resistor, rppd 1u x 12u = 12 sq x 260 ohm + heads = 3.2 kohm ~ (1/gm6)(1 + CL/Cc):
 *     its zero sits near p2 with the unity-gain load (10 pF).
-XRZ Z X VSS rppd w=1u l=12u
+XRZ Z X VSS rppd w=1u l=8u
 * Wire loads (estimates): X ~40 um of metal 2 at 0.1 fF/um; TAIL ~30 um; OUT ~60 um inside the cell.
 XCWX X VSS cparasitic c=4f
 XCWT TAIL VSS cparasitic c=3f

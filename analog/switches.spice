@@ -68,6 +68,11 @@ XNI3A b_3 P3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPI3A b_3 P3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XNI3B d_3 b_3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPI3B d_3 b_3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* dummy on A: N 0.5u (half of the switch: A's side holds 10 pF of C2, VREFN is driven, so the fast edge splits the
+* channel evenly), S = D = A; gate e_3 = not d_3, so the dummy closes only after the switch has opened
+XDN3 A e_3 A VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNI3C e_3 d_3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPI3C e_3 d_3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 *
 * ---- phi2: C1T-A, Ron <= 400 ohm (charge sharing); lifted from VREFM (charge for the bootstrap comes from VREFM,
 * never from the floating C1T-A pair) ---------------------------------------------------------------------------------
@@ -177,7 +182,11 @@ XMPHF p_f d_f VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMGCF g_f VDD q_f VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMGDF q_f b_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCBF  y_f x_f cap_cmim w=6.8u l=6.8u
-* dummy on F: N 3.5u and P 8u, S = D = F
+* the main's charge on F's side, what its dummy leaves, leaves through the trailing switch (phiF trail, below), which
+* opens about 130 ns later (delay RC), while the op-amp, the trail and CF settle the kick out. Only the trail's charge,
+* a seventh of the main's, stays on F; its own half-size dummy takes that back.
+* dummy of the main on F: N 3.5u and P 8u, S = D = F: it halves the kick on F that the trail and the loop settle
+* out before the trail opens
 XDNF F e_f F VSS sg13_lv_nmos w=3.5u l=0.13u ng=1
 XDPF F d_f F VDD sg13_lv_pmos w=8u l=0.13u ng=1
 XECF  ye_f e_f VDD ye_f sg13_lv_pmos w=1u l=0.13u ng=1
@@ -190,6 +199,46 @@ XEPHF pe_f b_f VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XEGCF e_f VDD qe_f VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEGDF qe_f d_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEBF  ye_f xe_f cap_cmim w=5.3u l=5.3u
+* phiF trail: N 1u and P 2.5u (a seventh of the main; P/N as the main's), lifted from VREFM; in parallel with the main
+XMNFT F g_t VOP VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMPFT F b_t VOP VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
+* delay: min inverter into 150 kohm (rppd 0.5u x 288u, 576 squares x 260 ohm) and 1 pF (cmim 25.8u square); RC = 150 ns,
+* the inverter after the RC switches near 0.7 RC: the trail opens ~110-150 ns after the main, before phi2 or phiM (h7)
+* and phiR (h15) follow at 250 ns
+XNIDA n_t PF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPIDA n_t PF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRDT  n_t r_t VSS rppd w=0.5u l=288u
+XCDT  r_t VSS cap_cmim w=25.8u l=25.8u
+XNITS m_t r_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPITS m_t r_t VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNITA b_t m_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPITA b_t m_t VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNITB d_t b_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPITB d_t b_t VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* bootstrap as phi4's (1u gate): Cb = 30 fF
+XMCT  y_t g_t VDD y_t sg13_lv_pmos w=1u l=0.13u ng=1
+XMXLT x_t b_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMXST x_t g_t VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMTT  g_t p_t y_t y_t sg13_lv_pmos w=2u l=0.13u ng=1
+XMPLT p_t g_t x_t VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPST p_t d_t x_t VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPHT p_t d_t VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMGCT g_t VDD q_t VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMGDT q_t b_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCBT  y_t x_t cap_cmim w=4.5u l=4.5u
+* dummy of the trail on F: N 0.5u and P 1.25u, S = D = F; its NMOS gate lifted from VREFM while the trail is open
+XDNT F e_t F VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDPT F d_t F VDD sg13_lv_pmos w=1.25u l=0.13u ng=1
+XECT  ye_t e_t VDD ye_t sg13_lv_pmos w=1u l=0.13u ng=1
+XEXLT xe_t d_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEXST xe_t e_t VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XETT  e_t pe_t ye_t ye_t sg13_lv_pmos w=2u l=0.13u ng=1
+XEPLT pe_t e_t xe_t VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEPST pe_t b_t xe_t VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XEPHT pe_t b_t VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XEGCT e_t VDD qe_t VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEGDT qe_t d_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEBT  ye_t xe_t cap_cmim w=4.5u l=4.5u
 *
 * ---- phiR: VOP-VG, Ron <= 2 kohm (unity-gain reset); lifted from VREFM; half-size dummy on VG -------------------------
 * N: 2.5u: 1.0 kohm at 0.55 V at ss_m40C_1v08; P: 1u
@@ -227,7 +276,7 @@ XEBR  ye_r xe_r cap_cmim w=4.5u l=4.5u
 * A holds NMOS junctions of 17u (phi4 1u + its MXS 1u, phiM 7u, phi3 1u, phi2 7u) and PMOS of 3.3u (0.5 + 1.4 + 1.4);
 * C1T holds 7.5u NMOS (phi2 7u, phi1 0.5u) and 1.9u PMOS; phi2's dummies add 2 x 3.5u N and 2 x 0.7u P to each side.
 * Off devices with S = D = C1T add 2 x 4.75u NMOS and 2 x 0.7u PMOS junction (no channel path: no leakage off C1T).
-XJN1 C1T VSS C1T VSS sg13_lv_nmos w=4.75u l=0.13u ng=1
+XJN1 C1T VSS C1T VSS sg13_lv_nmos w=5.25u l=0.13u ng=1
 XJP1 C1T VDD C1T VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
 *
 * ---- estimated wire loads ------------------------------------------------------------------------------------------

@@ -166,10 +166,10 @@ rz5g n5g 0 1meg
 set num_threads=1
 save vdd vrefm cal vin1 a1 b1 c1 g1 f1 o1 vin2 a2 b2 c2 g2 f2 o2 b3 f3 a3 c3 g4 f4 f5
 foreach i 1 2
-  foreach s 4 m 2 1 6 f r
+  foreach s 4 m 2 1 6 f r t
     save x{$i}.g_$s x{$i}.x_$s x{$i}.y_$s x{$i}.p_$s x{$i}.q_$s
   end
-  foreach s 6 f r 2
+  foreach s 6 f r 2 t
     save x{$i}.e_$s x{$i}.xe_$s x{$i}.ye_$s x{$i}.pe_$s x{$i}.qe_$s
   end
 end
@@ -178,7 +178,7 @@ tran 2n 17.5u
 let vgt = 0
 let vgb = 0
 let vds = 0
-foreach s 4 m 2 1 6 f r
+foreach s 4 m 2 1 6 f r t
   let pk_$s = 0
 end
 foreach i 1 2
@@ -189,6 +189,7 @@ foreach i 1 2
   let ls6 = v(vrefm)
   let lsf = v(vrefm)
   let lsr = v(vrefm)
+  let lst = v(vrefm)
   let ta4 = v(vin$i)
   let tb4 = v(a$i)
   let tam = v(vrefm)
@@ -203,7 +204,9 @@ foreach i 1 2
   let tbf = v(o$i)
   let tar = v(o$i)
   let tbr = v(g$i)
-  foreach s 4 m 2 1 6 f r
+  let tat = v(f$i)
+  let tbt = v(o$i)
+  foreach s 4 m 2 1 6 f r t
     let g = v(x{$i}.g_$s)
     let pv = v(x{$i}.p_$s)
     let yv = v(x{$i}.y_$s)
@@ -246,7 +249,9 @@ foreach i 1 2
   let dnbf = v(f$i)
   let dnbr = v(g$i)
   let dnb2 = v(a$i)
-  foreach s 6 f r 2
+  let dnt = v(f$i)
+  let dnbt = v(f$i)
+  foreach s 6 f r 2 t
     let e = v(x{$i}.e_$s)
     let pe = v(x{$i}.pe_$s)
     let ye = v(x{$i}.ye_$s)
@@ -278,7 +283,7 @@ foreach i 1 2
     end
   end
 end
-foreach s 4 m 2 1 6 f r
+foreach s 4 m 2 1 6 f r t
   if pk_$s > vgt
     let vgt = pk_$s
   end
@@ -311,6 +316,7 @@ else
   echo vgt_6_v = $&pk_6
   echo vgt_f_v = $&pk_f
   echo vgt_r_v = $&pk_r
+  echo vgt_t_v = $&pk_t
   echo vgb_peak_v = $&vgb
   echo vds_peak_v = $&vds
   echo q_6_b_fc = $&q_b3

@@ -115,20 +115,11 @@ def test_width_511_from_strobes():
     assert C.width_511(511, got) == pytest.approx(1.3)
     with pytest.raises(ValueError):
         C.width_511(512, got)
-    with pytest.raises(ValueError):            # MSB strobe says code >= 512
-        C.width_511(511, -got)
+    assert C.width_511(510, got) == pytest.approx(1.3)
+    with pytest.raises(ValueError):
+        C.width_511(509, got)
     with pytest.raises(ValueError):
         C.width_511(511, got[:9])
-
-
-def test_thresholds():
-    lsb = C.LSB_V
-    vin = 0.55
-    s = np.zeros(10)
-    s[0], s[-1] = -0.4 * lsb, -0.2 * lsb
-    th = C.thresholds(vin, 510, s)
-    assert th[512] == pytest.approx(vin + 0.4 * lsb)
-    assert th[511] == pytest.approx(vin + 0.2 * lsb)
 
 
 def test_trim_code_both_orders():
@@ -257,30 +248,44 @@ from tools import adc_trim
 
 
 def model_conv(offset_v, slot_err_v=0.0, calls=None):
-    """A conversion of the charge-level model with a comparator offset."""
+    """A conversion of the charge-level model with a comparator offset: the
+    comparator decides against VREFM + offset, the strobes are read against
+    VREFM."""
     def conv(vin, trim):
         if calls is not None:
             calls.append(vin)
         x = (vin - 0.55 - offset_v) / C.LSB_V
         code, s = sar_strobes(x, slot_err_v / C.LSB_V)
-        return code, s * C.LSB_V
+        return code, (s * C.LSB_V) + offset_v
     return conv
 
 
-@pytest.mark.parametrize("offset_mv", [10.0, -10.0, 0.0, 0.2])
+@pytest.mark.parametrize("offset_mv", [10.0, -10.0, 0.0, 0.2, 1.0])
 def test_midscale_search_with_planted_comparator_offset(offset_mv):
     # a comparator offset of 10 mV (17 LSB) puts the nominal input near code 494
     # or 528; the search must still end on 511 and read its width.
     calls = []
     w = adc_trim.midscale_width(8, model_conv(offset_mv * 1e-3, 30e-6, calls))
     assert w == pytest.approx(1 + 9 * 30e-6 / C.LSB_V, abs=1e-6)
-    assert len(calls) <= 3
+    assert len(calls) <= 4
 
 
 def test_midscale_search_fails_when_511_is_missing():
-    def conv(vin, trim):      # a converter that never gives 511
-        code = 510 if vin < 0.55 else 512
+    def conv(vin, trim):      # a converter with codes 510 and 511 missing
+        code = 509 if vin < 0.55 else 512
         s = np.full(10, -0.1 * C.LSB_V if code < 512 else 0.1 * C.LSB_V)
         return code, s
     with pytest.raises(adc_trim.SearchError):
         adc_trim.midscale_width(8, conv)
+
+
+def test_inline_expands_root_includes(tmp_path, monkeypatch):
+    (tmp_path / "b").mkdir()
+    (tmp_path / "b" / "inner.inc").write_text("R1 a b 1k\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\n")
+    (tmp_path / "b" / "outer.inc").write_text("* outer\n.include $ROOT/b/inner.inc\nC1 a 0 1p\n")
+    monkeypatch.setattr(adc_trim, "ROOT", str(tmp_path))
+    text = adc_trim.inline(str(tmp_path / "b" / "outer.inc"))
+    assert "R1 a b 1k" in text and "C1 a 0 1p" in text and ".include" not in text
+    assert f'"{tmp_path}/x.vvp"' in text
+    with pytest.raises(OSError):
+        adc_trim.inline(str(tmp_path / "b" / "none.inc"))

@@ -5,10 +5,10 @@ codes at that code.
 Each conversion is a separate ngspice run of the identical netlist (the
 signoff header and cells, benches/adc_conv.inc), so a mismatch sample keeps
 one draw across its runs. The width of code 511 comes from one conversion
-that gives 511: last strobe value less the MSB strobe value (codes.width_511).
-The input is moved until a conversion gives 511: first at the nominal centre
-of 511, then just below the T512 that the first conversion showed, then
-between T511 and T512. A search that does not end on 511 fails the bench.
+that gives 510 or 511: last strobe value less the MSB strobe value
+(codes.width_511), which the comparator's offset does not enter. The input
+is moved until a conversion gives 510 or 511 (midscale_width); a search that
+does not end there fails the bench.
 
 Prints: w_c8_lsb, w_cN_lsb, trim_best, trim_code, dnl_mid_untrimmed_lsb,
 dnl_mid_lsb and, in corner runs, code_N and err_lsb. Exits non-zero when a
@@ -19,7 +19,7 @@ import subprocess
 import sys
 
 from tools.adcmeas.codes import (LSB_V, code_centre_v, decode, fit_error, share_ratio,
-                                 strobe_values, thresholds, trim_code, width_511)
+                                 strobe_values, trim_code, width_511)
 from tools.adcmeas.wave import read_wrdata
 
 ROOT = os.getcwd()
@@ -34,21 +34,34 @@ _count = [0]
 RATIOS = {}
 
 
+def inline(path):
+    """The text of a bench file with its `.include $ROOT/...` lines inlined and
+    every other $ROOT replaced by the project's root (as signoff does for decks)."""
+    out = []
+    with open(path) as fh:
+        for line in fh:
+            parts = line.split()
+            if len(parts) == 2 and parts[0].lower() == ".include" and parts[1].startswith("$ROOT/"):
+                out.append(inline(os.path.join(ROOT, parts[1][len("$ROOT/"):])))
+            else:
+                out.append(line.replace("$ROOT", ROOT))
+    return "".join(out)
+
+
 def convert(vin, trim):
     """One conversion; returns (code, the ten strobe values)."""
     _count[0] += 1
     name = f"conv{_count[0]:02d}"
     folder = os.path.join(RUN, name)
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(ROOT, "benches", "adc_conv.inc")) as fh:
-        body = fh.read().replace("$ROOT", ROOT)
+    body = inline(os.path.join(ROOT, "benches", "adc_conv.inc"))
     deck = os.path.join(folder, "conv.sp")
     with open(deck, "w") as fh:
         fh.write(f"adc_trim conversion {name}: vin {vin:.7f} V, trim code {trim}\n")
         fh.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
         fh.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
         fh.write(f".param vin_v = {vin:.9f}\n.param mode_v = 0\n.param trim_code = {trim}\n")
-        fh.write(body.replace("$ROOT", ROOT))
+        fh.write(body)
         fh.write("\n.end\n")
     with open(os.path.join(folder, "run.log"), "w") as log:
         proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
@@ -70,21 +83,29 @@ def convert(vin, trim):
     return codes[0], strobes
 
 
-def midscale_width(trim, conv=None):
-    """Width of code 511 at a trim code, in LSB (conv: the conversion to use)."""
+def midscale_width(trim, conv=None, tries=6):
+    """Width of code 511 at a trim code, in LSB (conv: the conversion to use).
+
+    The input starts at the nominal centre of code 511 and moves until a
+    conversion gives 510 or 511 (both show T511 and T512): by the code's
+    distance from 510.5 LSB until the codes bracket the pair, then by halves.
+    """
     conv = conv or convert
     vin = float(code_centre_v(511))
-    th = {}
-    for _ in range(4):
+    lo = hi = None                  # inputs known to give <= 509 and >= 512
+    for _ in range(tries):
         code, s = conv(vin, trim)
-        th.update(thresholds(vin, code, s))
-        if code == 511:
+        if code in (510, 511):
             return width_511(code, s)
-        if 511 in th and th[511] < th[512]:
-            vin = 0.5 * (th[511] + th[512])
+        if code < 510:
+            lo = vin
         else:
-            vin = th[512] - 0.3 * LSB_V
-    raise SearchError(f"adc_trim: no input gave code 511 at trim code {trim}")
+            hi = vin
+        if lo is not None and hi is not None:
+            vin = 0.5 * (lo + hi)
+        else:
+            vin += (510.5 - code) * LSB_V
+    raise SearchError(f"adc_trim: no input gave code 510 or 511 at trim code {trim}")
 
 
 class SearchError(RuntimeError):
@@ -103,7 +124,13 @@ def main():
     print(f"trim_best = {best:.3f}")
     print(f"trim_slope_lsb = {slope:.4f}")
     print(f"trim_code = {code}")
-    w_t = midscale_width(code)
+    measured = {CODE_A: w_a, CODE_B: w_b}
+    if code in measured:
+        # the same netlist at the same inputs gives the same conversions
+        print(f"# trim code {code} was one of the two measured: its width is reused")
+        w_t = measured[code]
+    else:
+        w_t = midscale_width(code)
     print(f"w_trimmed_lsb = {w_t:.4f}")
     print(f"dnl_mid_untrimmed_lsb = {abs(w_a - 1.0):.4f}")
     print(f"dnl_mid_lsb = {abs(w_t - 1.0):.4f}")

@@ -69,34 +69,21 @@ def strobe_values(table, vdd, t_from, t_to):
 
 
 def width_511(code, strobes):
-    """Width of code 511 in LSB from one conversion that gave 511.
+    """Width of code 511 in LSB from one conversion that gave 510 or 511.
 
-    At the MSB strobe the comparator sees VIN - T512 (T512: start of code 512);
-    at the last strobe it sees VIN - T511 (T511: start of code 511), both with
-    the same comparator offset and the same gain from VIN. So the width
-    T512 - T511 is the last strobe value less the first. Errors that every slot
-    adds after its strobe are inside T511 and show in the width.
+    Such a conversion's MSB strobe compares VIN with T512 (the start of code
+    512) and its last strobe compares VIN with T511 (the start of code 511),
+    through the same comparator with the same offset and the same gain from
+    VIN. So T512 - T511 is the last strobe value less the first, whatever the
+    comparator's offset. Errors that every slot adds after its strobe sit in
+    T511 and show in the width (a difference of final residues hides them).
     """
-    if code != 511:
-        raise ValueError(f"code 511 needed, conversion gave {code}")
+    if code not in (510, 511):
+        raise ValueError(f"code 510 or 511 needed, conversion gave {code}")
     s = np.asarray(strobes, dtype=float)
     if s.size != BITS:
         raise ValueError(f"{s.size} strobes in the conversion, {BITS} expected")
-    if not (s[0] < 0 <= s[-1]):
-        raise ValueError(f"strobes disagree with code 511: MSB {s[0]:.6f} V, LSB {s[-1]:.6f} V")
     return float((s[-1] - s[0]) / LSB_V)
-
-
-def thresholds(vin, code, strobes):
-    """Input thresholds that one conversion reveals, in volts.
-
-    Returns {T512: ..} always (MSB strobe) and the threshold of the last
-    decision, between codes 2P and 2P+1 for the 9-bit prefix P of the code.
-    """
-    s = np.asarray(strobes, dtype=float)
-    if s.size != BITS:
-        raise ValueError(f"{s.size} strobes in the conversion, {BITS} expected")
-    return {512: vin - s[0], (code | 1): vin - s[-1]}
 
 
 def trim_code(code_a, width_a, code_b, width_b, lo=0, hi=15):
