@@ -11,7 +11,7 @@ CORNER ?= tt_27C_1v20
 JOBS ?= $(shell nproc)
 BENCHES := adc_dc adc_trim adc_osr integ_step bit_cycle \
            opamp_ac opamp_ug bias_start vth_l switch_ron switch_stress \
-           cmp_delay cmp_noise cmp_offset trim_steps
+           cmp_delay cmp_noise cmp_offset trim_steps noise_table
 
 .PHONY: all rtl test signoff crossings clean $(BENCHES)
 

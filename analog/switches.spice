@@ -12,16 +12,19 @@
 * gate-to-terminal is VREFM + k*VDD - 0 V. k, from G read in a short transient of this block alone (not a committed bench):
 * 0.73 at ss_m40C (cmim 1.1x), 0.67 at ff_85C, so
 * the lifted gates reach 1.51 V at ss_m40C with VDD = 1.32 V and 1.44 V at ff_85C_1v32: under 1.65 V against a terminal at 0 V.
+* switch_stress at that crossing reads 1.607 V: the gate of phiF's dummy against F, in the instance whose VOP the bench
+* pulls to 0.02 V while the op-amp is open; with the 1u trail and its 150 ns delay it read 1.478 V.
 * Tracking VOP would put the gate at VOP + k*VDD, about 2.3 V with VOP at 1.32 V, 2.0 V across to F at 0.25 V: so phiF is
 * lifted from VREFM too.
 * MGC (gate at VDD) cascodes the gate pull-down so that no drain-source sees more than G - (VDD - Vt).
 * Drivers: b_s = not Ps drives the PMOS gate and the pull-downs; d_s = Ps buffered starts the bootstrap.
-* Dummies (half W, S = D on the node, opposite phase, NMOS gate lifted by its own bootstrap on the opposite phase): phi6 on B,
+* Dummies (half W, NMOS of phiR's and of the trail's a little less, S = D on the node, opposite phase, NMOS gate lifted by
+* its own bootstrap on the opposite phase): phi6 on B,
 * phiF on F, phiR on VG, phi2 on C1T and A. phi6's VG side needs none: VG is driven in unity gain when phi6 opens.
 .subckt switches VIN VREFM VREFN A B C1T VG F VOP P1 P2 P3 P4 P6 PM PR PF VDD VSS
 *
 * ---- phi4: VIN-A, Ron <= 20 kohm (sampling, 11 h = 2.75 us into 10 pF: 13.7 tau at 20 kohm); lifted from A ----------
-* N: 1u: 3.8 kohm worst over VIN at ss_m40C_1v08 (Vgs = k*VDD = 0.79 V; switch_ron); P: 0.5u
+* N: 1u: 4.4 kohm worst over VIN at ss_m40C_1v08 (Vgs = k*VDD = 0.79 V; switch_ron with MXS4 stacked); P: 0.5u
 XMN4 VIN g_4 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP4 VIN b_4 A VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * drivers: minimum inverters (load: one 0.5u PMOS gate and the bootstrap's 1u pull-downs, under 5 fF)
@@ -32,7 +35,11 @@ XPI4B d_4 b_4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * bootstrap: MC/MXL recharge Cb in < 5 ns of the 250 ns off phase; MT/MXS 1-2u settle G in ~1 ns; Cb = 30 fF for k = 0.73
 XMC4  y_4 g_4 VDD y_4 sg13_lv_pmos w=1u l=0.13u ng=1
 XMXL4 x_4 b_4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMXS4 x_4 g_4 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* MXS as a stack of two 1u/0.13u: off (gate at 0, X held at VSS) one device leaked 0.68 nA out of A at ff_85C_1v32 (.op of
+* this block), 35 uV a microsecond on A while it floats after phi3; the stack leaks about 0.19 nA, near the 0.27 nA that
+* phi2's lifted A-side dummy lets in through its gate. A longer L leaks more here (0.3u: 3.9 nA, 1u: 6.1 nA)
+XMXS4 x_4 g_4 s_4 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMXS4B s_4 g_4 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMT4  g_4 p_4 y_4 y_4 sg13_lv_pmos w=2u l=0.13u ng=1
 XMPL4 p_4 g_4 x_4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPS4 p_4 d_4 x_4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -61,16 +68,22 @@ XMGCM g_m VDD q_m VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMGDM q_m b_m VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCBM  y_m x_m cap_cmim w=6.8u l=6.8u
 *
-* ---- phi3: VREFN-A, plain NMOS, Ron <= 10 kohm --------------------------------------------------------------------
-* N: 1u gives 2.4 kohm at 0.25 V (Vgs = VDD - 0.25 = 0.83 V at ss_m40C_1v08); a PMOS would be off at 0.25 V
-XMN3 VREFN d_3 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* ---- phi3: VREFN-A, plain NMOS, Ron <= 10 kohm (block budget); the integrator's step-back sets it lower ---------
+* N: 4u, about 600 ohm at 0.25 V (Vgs = VDD - 0.25 = 0.83 V at ss_m40C_1v08); a PMOS would be off at 0.25 V.
+*    The MSB step-back moves A by 0.3 V through this switch into C2 (10 pF): integrator_settling (0.29 mV 200 ns
+*    after the edge) needs tau <= ~25 ns, so Ron well under 2.5 kohm at the slow corners; 1u (2.4 kohm, tau ~39 ns
+*    read on A at ss_m40C_1v08) left 3.7 mV there (integ_step).
+XMN3 VREFN d_3 A VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XNI3A b_3 P3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPI3A b_3 P3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XNI3B d_3 b_3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPI3B d_3 b_3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* dummy on A: N 0.5u (half of the switch: A's side holds 10 pF of C2, VREFN is driven, so the fast edge splits the
-* channel evenly), S = D = A; gate e_3 = not d_3, so the dummy closes only after the switch has opened
-XDN3 A e_3 A VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* last driver 1u/2u: it drives the 4u gate and the dummy's inverter
+XNI3B d_3 b_3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPI3B d_3 b_3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* dummy on A: N 1.8u, S = D = A; gate e_3 = not d_3, so the dummy closes only after the switch has opened. What phi3's
+* opening leaves on A stays there until a stepped-back slot's phi3 returns A to VREFN with phiF closed, so it lands
+* on CF as that slot's error (bit_cycle step_err_uv). Half size (2u) left +37 uV, 2.5u +122 uV, 3u +210 uV at
+* tt_27C_1v20 (scratch copies of bit_cycle): about 170 uV per um, zero near 1.8u.
+XDN3 A e_3 A VSS sg13_lv_nmos w=1.8u l=0.13u ng=1
 XNI3C e_3 d_3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPI3C e_3 d_3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 *
@@ -183,8 +196,8 @@ XMGCF g_f VDD q_f VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMGDF q_f b_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCBF  y_f x_f cap_cmim w=6.8u l=6.8u
 * the main's charge on F's side, what its dummy leaves, leaves through the trailing switch (phiF trail, below), which
-* opens about 130 ns later (delay RC), while the op-amp, the trail and CF settle the kick out. Only the trail's charge,
-* a seventh of the main's, stays on F; its own half-size dummy takes that back.
+* opens about 170 ns later (delay RC), while the op-amp, the trail and CF settle the kick out. Only the trail's charge,
+* a third of the main's, stays on F; its own dummy (below) takes that back.
 * dummy of the main on F: N 3.5u and P 8u, S = D = F: it halves the kick on F that the trail and the loop settle
 * out before the trail opens
 XDNF F e_f F VSS sg13_lv_nmos w=3.5u l=0.13u ng=1
@@ -199,15 +212,17 @@ XEPHF pe_f b_f VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XEGCF e_f VDD qe_f VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEGDF qe_f d_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEBF  ye_f xe_f cap_cmim w=5.3u l=5.3u
-* phiF trail: N 1u and P 2.5u (a seventh of the main; P/N as the main's), lifted from VREFM; in parallel with the main
-XMNFT F g_t VOP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMPFT F b_t VOP VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
-* delay: min inverter into 150 kohm (rppd 0.5u x 288u, 576 squares x 260 ohm) and 1 pF (cmim 25.8u square); RC = 150 ns,
-* the inverter after the RC switches near 0.7 RC: the trail opens ~110-150 ns after the main, before phi2 or phiM (h7)
+* phiF trail: N 2u and P 5u (P/N as the main's), lifted from VREFM; in parallel with the main. Its Ron (~1.7 kohm at
+* ss_m40C) is in series with CF while the main is open. 1u/2.5u left a step of +49 uV on CF at slot 1 (F at 0.65 V),
+* 2u/5u +23 uV (bit_cycle waveforms, tt_27C_1v20)
+XMNFT F g_t VOP VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMPFT F b_t VOP VDD sg13_lv_pmos w=5u l=0.13u ng=1
+* delay: min inverter into 200 kohm (rppd 0.5u x 384u, 768 squares x 260 ohm) and 1 pF (cmim 25.8u square); RC = 200 ns,
+* the inverter after the RC switches near 0.7 RC: the trail opens ~150-190 ns after the main, before phi2 or phiM (h7)
 * and phiR (h15) follow at 250 ns
 XNIDA n_t PF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPIDA n_t PF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XRDT  n_t r_t VSS rppd w=0.5u l=288u
+XRDT  n_t r_t VSS rppd w=0.5u l=384u
 XCDT  r_t VSS cap_cmim w=25.8u l=25.8u
 XNITS m_t r_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPITS m_t r_t VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -215,7 +230,7 @@ XNITA b_t m_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPITA b_t m_t VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XNITB d_t b_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPITB d_t b_t VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* bootstrap as phi4's (1u gate): Cb = 30 fF
+* bootstrap as phi4's; Cb = 37.5 fF for k = 0.73 with the 2u gate
 XMCT  y_t g_t VDD y_t sg13_lv_pmos w=1u l=0.13u ng=1
 XMXLT x_t b_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMXST x_t g_t VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -225,10 +240,12 @@ XMPST p_t d_t x_t VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPHT p_t d_t VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMGCT g_t VDD q_t VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMGDT q_t b_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCBT  y_t x_t cap_cmim w=4.5u l=4.5u
-* dummy of the trail on F: N 0.5u and P 1.25u, S = D = F; its NMOS gate lifted from VREFM while the trail is open
-XDNT F e_t F VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDPT F d_t F VDD sg13_lv_pmos w=1.25u l=0.13u ng=1
+XCBT  y_t x_t cap_cmim w=5u l=5u
+* dummy of the trail on F: N 0.88u and P 2.5u, S = D = F; its NMOS gate lifted from VREFM while the trail is open.
+* N below half: F's side (CF, open loop once the trail is off) takes less than half of the channel, so a 1u dummy
+* returned too much: +22 uV on CF a slot at tt_27C_1v20 (bit_cycle waveforms)
+XDNT F e_t F VSS sg13_lv_nmos w=0.88u l=0.13u ng=1
+XDPT F d_t F VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 XECT  ye_t e_t VDD ye_t sg13_lv_pmos w=1u l=0.13u ng=1
 XEXLT xe_t d_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEXST xe_t e_t VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -258,8 +275,9 @@ XMPHR p_r d_r VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMGCR g_r VDD q_r VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMGDR q_r b_r VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCBR  y_r x_r cap_cmim w=5.3u l=5.3u
-* dummy on VG: N 1.25u and P 0.5u, S = D = VG
-XDNR VG e_r VG VSS sg13_lv_nmos w=1.25u l=0.13u ng=1
+* dummy on VG: N 1.18u and P 0.5u, S = D = VG. N below half: VG floats (about 1 pF) while VOP is driven, so VG takes
+* less than half of the channel; 1.25u left -12 uV on CF a slot at tt_27C_1v20 (bit_cycle waveforms)
+XDNR VG e_r VG VSS sg13_lv_nmos w=1.18u l=0.13u ng=1
 XDPR VG d_r VG VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XECR  ye_r e_r VDD ye_r sg13_lv_pmos w=1u l=0.13u ng=1
 XEXLR xe_r d_r VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -276,8 +294,19 @@ XEBR  ye_r xe_r cap_cmim w=4.5u l=4.5u
 * A holds NMOS junctions of 17u (phi4 1u + its MXS 1u, phiM 7u, phi3 1u, phi2 7u) and PMOS of 3.3u (0.5 + 1.4 + 1.4);
 * C1T holds 7.5u NMOS (phi2 7u, phi1 0.5u) and 1.9u PMOS; phi2's dummies add 2 x 3.5u N and 2 x 0.7u P to each side.
 * Off devices with S = D = C1T add 2 x 4.75u NMOS and 2 x 0.7u PMOS junction (no channel path: no leakage off C1T).
-XJN1 C1T VSS C1T VSS sg13_lv_nmos w=5.25u l=0.13u ng=1
+* phi3 at 4u with its 1.8u dummy (S = D = A) adds 3u + 2 x 1.3u NMOS junction on A over the 1u cut: XJN1 takes
+* 2 x 2.8u more (5.25u -> 8.05u) to keep the balance.
+XJN1 C1T VSS C1T VSS sg13_lv_nmos w=8.05u l=0.13u ng=1
 XJP1 C1T VDD C1T VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+*
+* ---- leakage balance of F ----------------------------------------------------------------------------------------
+* F floats for 8 to 16 h a slot. The p+ junctions on F (42u: phiF P 16u, its dummy 2 x 8u, trail 5u, its dummy
+* 2 x 2.5u) leak from the N-well at VDD into F: 105 pA at ss_85C_1v08, 185 pA at ff_85C_1v32 (.op of this block), +31 to
+* +37 uV on CF in kept slots (bit_cycle at ss_85C_1v08). A PMOS with its N-well on F and S = D = VSS turns the same kind
+* of p+ junction the other way (off: gate on its well, no channel). Only 4u: 18u cancelled the junction leak (kept slots
+* within 9 uV at ss_85C) but took kept slots at ff_85C_1v32 from -20 to -85 uV, where the lifted dummy gates droop and
+* their coupling into F dominates (docs/failures.d/switches.md)
+XLPF VSS F VSS F sg13_lv_pmos w=4u l=0.13u ng=1
 *
 * ---- estimated wire loads ------------------------------------------------------------------------------------------
 * A and C1T: equal 150 um runs of Metal2 from the switch column to the DAC array at about 0.1 fF/um

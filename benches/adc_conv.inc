@@ -12,6 +12,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(strobe) v(xcore.vop) v(vrefm) v(vrefn) v(xcore.a)
-tran 5n 77u 0 25n uic
+tran 5n 77u 0 5n uic
 wrdata conv.txt v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(strobe) v(xcore.vop) v(vrefm) v(vrefn) v(xcore.a)
 .endc

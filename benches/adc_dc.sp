@@ -23,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vsup) i(vsup)
-tran 5n 270u 0 25n uic
+tran 5n 270u 0 5n uic
 wrdata codes.txt v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 let psup = -v(vsup)*i(vsup)
 meas tran pavg avg psup from=12.25u to=268.25u

@@ -22,11 +22,15 @@ VRSTS rst_s 0 pwl(0 0 1u 0 1.002u {vdd})
 RRST rst_s rst_n 50
 VMODES mode_s 0 {mode_v*vdd}
 RMODE mode_s mode 50
-* trim pins, static: code trim_code, TRIM3 the MSB
-VT3 trim3 0 {vdd*floor(trim_code/8)}
-VT2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
-VT1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-VT0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
+* trim pins, static: code trim_code, TRIM3 the MSB, each through 50 ohm (a logic output)
+VT3 trim3_s 0 {vdd*floor(trim_code/8)}
+RT3 trim3_s trim3 50
+VT2 trim2_s 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+RT2 trim2_s trim2 50
+VT1 trim1_s 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+RT1 trim1_s trim1 50
+VT0 trim0_s 0 {vdd*(trim_code-2*floor(trim_code/2))}
+RT0 trim0_s trim0 50
 xcore vin vrefm vrefn p1 p2 p3 p4 p6 pm pr pf strobe trim3 trim2 trim1 trim0 q vdd 0 adc_core
 xseq clk rst_n mode q p1 p2 p3 p4 p6 pm pr pf strobe d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc vdd sar_seq_cosim
 * the sequencer's outputs load a logic input each (a standard cell's pin, ~3 fF)

@@ -30,9 +30,11 @@ echo "vth_l0p5_v = $&v05"
 echo "vth_l1_v = $&v1"
 echo "vth_l2_v = $&v2"
 echo "vth_l4_v = $&v4"
-* L chosen for the input pair: 2u takes all but ~20 mV of the fall of vth with L
-* (4u would take that 20 mV at twice the gate area and input capacitance).
-let lch = 2
+* L chosen for the input pair: 1u takes all but ~45 mV of the fall of vth with L (0.33 V against
+* 0.29 V at 4u, ss_m40C_1v08); the pair runs in weak inversion, where W/L sets gm/Id, so 1u gives
+* four times the W/L of 2u at the same gate area (240u/1u against 120u/2u). The tail keeps its margin
+* (opamp_ac tail_margin_mv 151 at ss_m40C_1v08).
+let lch = 1
 echo "l_chosen_um = $&lch"
 .endc
 .end

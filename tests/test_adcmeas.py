@@ -1,4 +1,6 @@
 """Tests of the bench measurements: known answers, both orders, broken input."""
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -62,6 +64,30 @@ def test_garbled_and_nan_rows_fail(tmp_path):
     p.write_text("time v(eoc)\n0 0\n1e-9\n2e-9 0\n")
     with pytest.raises(WaveError):
         read_wrdata(p)
+
+
+def test_record_cut_short_fails(tmp_path):
+    # ngspice writes the simulated part of a transient that stopped early
+    p = tmp_path / "cut.txt"
+    write_table(p, {"time": np.linspace(0, 69.9e-6, 50), "v(eoc)": np.zeros(50)})
+    with pytest.raises(WaveError):
+        read_wrdata(p, until=77e-6)
+    assert read_wrdata(p, until=69.9e-6)["time"][-1] == pytest.approx(69.9e-6)
+
+
+@pytest.mark.parametrize("post, deck", [
+    ("tools/bit_cycle_post.py", "benches/bit_cycle.sp"),
+    ("tools/adc_dc_post.py", "benches/adc_dc.sp"),
+    ("tools/adc_osr_post.py", "benches/adc_osr.sp"),
+    ("tools/integ_step_post.py", "benches/integ_step.sp"),
+    ("tools/adc_trim.py", "benches/adc_conv.inc"),
+])
+def test_stop_time_matches_the_deck(post, deck):
+    import re
+    root = pathlib.Path(__file__).resolve().parent.parent
+    stop = re.search(r"^T_STOP = (\S+)", (root / post).read_text(), re.M).group(1)
+    tran = re.search(r"^tran \S+ (\S+)u ", (root / deck).read_text(), re.M).group(1)
+    assert float(stop) == pytest.approx(float(tran) * 1e-6)
 
 
 def test_undecided_bit_fails():

@@ -11,6 +11,9 @@ import sys
 from tools.adcmeas.codes import decode, fit_error
 from tools.adcmeas.wave import read_wrdata
 
+# stop time of the tran in benches/adc_dc.sp: a shorter record is a run that stopped
+T_STOP = 270e-6
+
 IDEAL = [64, 320, 703, 960]
 
 
@@ -18,7 +21,7 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     need = ["v(eoc)"] + [f"v(d{b})" for b in range(10)]
-    table = read_wrdata(os.path.join(run, "codes.txt"), need=need)
+    table = read_wrdata(os.path.join(run, "codes.txt"), need=need, until=T_STOP)
     _, codes = decode(table, vdd)
     if len(codes) != len(IDEAL):
         sys.exit(f"adc_dc: {len(codes)} conversions in the record, {len(IDEAL)} expected")

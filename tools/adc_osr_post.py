@@ -7,6 +7,9 @@ import numpy as np
 from tools.adcmeas.codes import decode
 from tools.adcmeas.wave import read_wrdata
 
+# stop time of the tran in benches/adc_osr.sp: a shorter record is a run that stopped
+T_STOP = 1037e-6
+
 GROUP = 8
 
 
@@ -14,7 +17,7 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     need = ["v(eoc)"] + [f"v(d{b})" for b in range(10)]
-    _, codes = decode(read_wrdata(os.path.join(run, "codes.txt"), need=need), vdd)
+    _, codes = decode(read_wrdata(os.path.join(run, "codes.txt"), need=need, until=T_STOP), vdd)
     if len(codes) != 2 * GROUP:
         sys.exit(f"adc_osr: {len(codes)} conversions in the record, {2 * GROUP} expected")
     a, b = np.array(codes[:GROUP]), np.array(codes[GROUP:])

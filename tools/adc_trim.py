@@ -22,6 +22,9 @@ from tools.adcmeas.codes import (LSB_V, code_centre_v, decode, fit_error, share_
                                  strobe_values, trim_code, width_511)
 from tools.adcmeas.wave import read_wrdata
 
+# stop time of the tran in benches/adc_conv.inc: a shorter record is a run that stopped
+T_STOP = 77e-6
+
 ROOT = os.getcwd()
 RUN = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "adc_trim"))
 VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -72,7 +75,7 @@ def convert(vin, trim):
         text = fh.read()
     if "rror" in text and "Simulation interrupted" in text:
         sys.exit(f"adc_trim: ngspice error in {folder}")
-    table = read_wrdata(os.path.join(folder, "conv.txt"), need=NEED)
+    table = read_wrdata(os.path.join(folder, "conv.txt"), need=NEED, until=T_STOP)
     _, codes = decode(table, VDD)
     if len(codes) != 1:
         sys.exit(f"adc_trim: {len(codes)} conversions in {folder}, 1 expected")

@@ -6,6 +6,9 @@ from tools.adcmeas.codes import decode
 from tools.adcmeas.cycle import bit_cycle_errors, worst
 from tools.adcmeas.wave import read_wrdata
 
+# stop time of the tran in benches/bit_cycle.sp: a shorter record is a run that stopped
+T_STOP = 77e-6
+
 FRAME = (12.25e-6, 76.25e-6)
 
 
@@ -13,7 +16,7 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     need = ["v(eoc)", "v(strobe)", "v(xcore.vop)"] + [f"v(d{b})" for b in range(10)]
-    table = read_wrdata(os.path.join(run, "cycle.txt"), need=need)
+    table = read_wrdata(os.path.join(run, "cycle.txt"), need=need, until=T_STOP)
     _, codes = decode(table, vdd)
     if len(codes) != 1:
         sys.exit(f"bit_cycle: {len(codes)} conversions in the record, 1 expected")

@@ -6,6 +6,9 @@ import numpy as np
 from tools.adcmeas.cycle import GUARD_S, H_S, step_error
 from tools.adcmeas.wave import WaveError, read_wrdata, rising_edges
 
+# stop time of the tran in benches/integ_step.sp: a shorter record is a run that stopped
+T_STOP = 84e-6
+
 SETTLE_S = 200e-9
 FRAMES = [(12.25e-6, 76.25e-6), (76.25e-6, 84e-6)]
 
@@ -13,7 +16,8 @@ FRAMES = [(12.25e-6, 76.25e-6), (76.25e-6, 84e-6)]
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    tab = read_wrdata(os.path.join(run, "step.txt"), need=["v(pm)", "v(p3)", "v(xcore.vop)"])
+    tab = read_wrdata(os.path.join(run, "step.txt"), need=["v(pm)", "v(p3)", "v(xcore.vop)"],
+                      until=T_STOP)
     t, vop = tab["time"], tab["v(xcore.vop)"]
     pm = rising_edges(t, tab["v(pm)"], 0.5 * vdd)
     p3 = rising_edges(t, tab["v(p3)"], 0.5 * vdd)

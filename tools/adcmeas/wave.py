@@ -6,12 +6,15 @@ class WaveError(RuntimeError):
     """A simulator output that is missing, garbled or incomplete."""
 
 
-def read_wrdata(path, need=()):
+def read_wrdata(path, need=(), until=None):
     """Return {name: array} from a wrdata table whose first line names the columns.
 
     The first column is the scale (time). Every name in `need` must be present;
     a missing file, a short or non-numeric row, a NaN or a time that does not
-    increase raises WaveError (never a default value).
+    increase raises WaveError (never a default value). With `until` (seconds,
+    the stop time of the deck's tran) a record that ends earlier raises too:
+    ngspice still runs wrdata after a transient that stopped ('Timestep too
+    small'), and writes the part that it simulated.
     """
     try:
         with open(path) as fh:
@@ -36,6 +39,9 @@ def read_wrdata(path, need=()):
     t = data[:, 0]
     if np.any(np.diff(t) < 0):
         raise WaveError(f"{path}: time goes backwards")
+    if until is not None and t[-1] < until * (1 - 1e-6):
+        raise WaveError(f"{path}: record ends at {t[-1]:.6e} s, the run was to reach {until:.6e} s "
+                        "(the simulation stopped early)")
     table = {n.lower(): data[:, i] for i, n in enumerate(names)}
     table["time"] = t
     for n in need:
