@@ -6,7 +6,7 @@
 *         tail Vds >= Vdsat + 50 mV at ss_m40C_1v08.
 * Second cut: the bias is PTAT (constant gm), so the current at ff_85C_1v32 is ~2.4x that at
 * ss_m40C_1v08 while GBW must hold at the slow corners with Cc at +10%: every device that sets gm
-* runs in weak inversion (gm/Id near its limit), and Cc is 5 pF (failures.d/opamp.md).
+* runs in weak inversion (gm/Id near its limit), and Cc is 5 pF (docs/failures.md, op-amp).
 * Junction areas (as/ad/ps/pd) come from the kit's pre-layout formulas (left at 0, z1/z2 defaults).
 .subckt opamp INP INN OUT VBN VDD VSS
 * M1/M2: input pair, separate instances (own mismatch draws); W/L = 240u/1u in 10u fingers keeps the
@@ -19,7 +19,7 @@
 XM1 S1  INP TAIL VSS sg13_lv_nmos w=240u l=1u ng=24
 XM2 S2  INN TAIL VSS sg13_lv_nmos w=240u l=1u ng=24
 * M1C/M2C: NMOS cascodes; the kit's NMOS has gds/Id ~ 0.5 /V at any L (0.49 at 2u, 0.36 at 6u, tt),
-*          so without them the first stage gives only ~30 (29.5 dB; failures.d/opamp.md).
+*          so without them the first stage gives only ~30 (29.5 dB; docs/failures.md, op-amp).
 XM1C X  VCN S1 VSS sg13_lv_nmos w=60u l=1u ng=6
 XM2C D2 VCN S2 VSS sg13_lv_nmos w=60u l=1u ng=6
 * M3/M4: PMOS mirror load, L = 2u (gds/Id 0.05 /V), W = 80u leaves X room above the cascodes at
@@ -46,13 +46,13 @@ XM7 OUT G7 VSS VSS sg13_lv_nmos w=124u l=2u ng=31
 XCB X G7 cap_cmim w=36.5u l=36.5u
 XRB G7 VBN VSS rhigh w=0.5u l=340u
 * Cc: 5 pF Miller cap, cap_cmim 57.74u x 57.74u = 3334 um2 x 1.5 fF/um2: opamp_ac gbw_mhz 18.5 at
-*     ss_m40C_1v08 with Cc at +10%; 6 pF missed 15 MHz within the 172 uA (failures.d/opamp.md). Its
+*     ss_m40C_1v08 with Cc at +10%; 6 pF missed 15 MHz within the 172 uA (docs/failures.md, op-amp). Its
 *     sampled noise 2kT/(beta*Cc) is ~66 uV at 85 C, beta 0.45 (hand estimate; .noise gives the figure).
 XCC OUT Z cap_cmim w=57.74u l=57.74u
 * Rz: nulling resistor, rppd 1u x 9.5u = 9.5 sq x 260 ohm + heads ~ 2.5 kohm, above 1/gm6
 *     (1.2-1.6 kohm): unity-gain PM into C2 >= 49.8 deg (8u: 45.8 deg at ff_85C_1v32 with a 160u
 *     pair). A larger Rz puts a pole-zero doublet under the loop's crossover and slows the
-*     integrator's settling (failures.d/opamp.md).
+*     integrator's settling (docs/failures.md, op-amp).
 XRZ Z X VSS rppd w=1u l=9.5u
 * Wire loads (estimates): X ~40 um of metal 2 at 0.1 fF/um; TAIL ~30 um; OUT ~60 um inside the cell.
 XCWX X VSS cparasitic c=4f

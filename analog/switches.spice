@@ -305,7 +305,7 @@ XJP1 C1T VDD C1T VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
 * +37 uV on CF in kept slots (bit_cycle at ss_85C_1v08). A PMOS with its N-well on F and S = D = VSS turns the same kind
 * of p+ junction the other way (off: gate on its well, no channel). Only 4u: 18u cancelled the junction leak (kept slots
 * within 9 uV at ss_85C) but took kept slots at ff_85C_1v32 from -20 to -85 uV, where the lifted dummy gates droop and
-* their coupling into F dominates (docs/failures.d/switches.md)
+* their coupling into F dominates (docs/failures.md, switches)
 XLPF VSS F VSS F sg13_lv_pmos w=4u l=0.13u ng=1
 *
 * ---- estimated wire loads ------------------------------------------------------------------------------------------

@@ -10,6 +10,8 @@
 * 2 MHz, 2 ns edges, through 50 ohm. Supply through 1 ohm.
 .include $ROOT/analog/adc_core.spice
 .include $ROOT/benches/sar_seq_cosim.inc
+* time step capped at 0.2 ns for 40 ns after each strobe edge (near-threshold decisions; the file says why)
+.include $ROOT/benches/strobe_steps.inc
 VSUP vsup 0 pwl(0 0 1u {vdd})
 RSUP vsup vdd 1
 VREFMS vrefm_s 0 pwl(0 0 1u 0.55)

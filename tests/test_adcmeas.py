@@ -315,3 +315,17 @@ def test_inline_expands_root_includes(tmp_path, monkeypatch):
     assert f'"{tmp_path}/x.vvp"' in text
     with pytest.raises(OSError):
         adc_trim.inline(str(tmp_path / "b" / "none.inc"))
+
+
+def test_strobe_steps_file_is_current_and_on_the_strobes():
+    from tools import gen_strobe_steps as G
+    root = pathlib.Path(__file__).resolve().parent.parent
+    assert (root / "benches/strobe_steps.inc").read_text() == G.render()
+    st = G.strobe_times()
+    # first strobe: frame 0 at 12.25 us, bit slot 1 starts at h16, strobe at its h5
+    assert st[0] == pytest.approx(17.5e-6)
+    assert st[1] - st[0] == pytest.approx(6e-6)          # one bit slot, 24 h
+    assert st[10] - st[0] == pytest.approx(64e-6)        # one frame
+    assert len(st) == 160
+    t = [c[0] for c in G.corners()]
+    assert all(b > a for a, b in zip(t, t[1:]))          # ngspice needs rising times

@@ -1,0 +1,245 @@
+# Design failures
+
+Each design failure met while building the converter, with its cause and fix, block by block.
+Figures are from schematic simulations (no layout yet); each names its bench and corner.
+
+## Whole ADC, benches and measurements: design failures
+
+- **Operating point of the whole ADC did not converge.** Symptom: bit_cycle at tt_27C_1v20 spent 9 minutes in
+  gmin and source stepping, then "Too many iterations without convergence" (one mismatch sample converged).
+  Cause: 10 pF floating nodes, bootstrap caps and latches give the solver no defined DC point. Fix: the
+  whole-ADC benches start from 0 V with `uic`, the supply and the bench reference ramp in 1 us, and the
+  sequencer's reset (20 clearing cycles) sets every node; the bias start-up is then part of every run.
+- **VOP is not a node of the bench.** Symptom: "no such vector vop". Cause: VOP is inside adc_core. Fix: the
+  benches save v(xcore.vop) and v(xcore.a); the measurements read those names.
+- **One conversion took 110 s.** Cause: a 5 ns maximum step through the 64 us frame. Fix: 25 ns maximum step
+  in the conversion benches (the edges set their own steps): 65 s a conversion at tt_27C_1v20 (5 ns kept in
+  integ_step, whose figure is read 200 ns after an edge). Later 10 ns (below).
+- **The trim command saw only the switches.** Symptom: the command's netlist held one cell. Cause: `cell`
+  named one block. Fix: `cell` lists the five blocks.
+- **$ROOT in nested includes.** Symptom: "Cannot read environmental variable ROOT" in the trim command's
+  decks. Cause: signoff expands $ROOT in decks it runs, not in decks that a command writes. Fix: the command
+  inlines `.include $ROOT/...` lines (adc_trim.inline, tested).
+- **Midscale search read strobe values as thresholds.** Symptom: at tt_27C_1v20 the nominal input gave 510
+  with a last strobe value of +1.4 LSB (a 1 meant), and the search moved the input the wrong way. Cause: the
+  comparator decides against its own threshold, about +1 mV from VREFM here, while the strobe values are read
+  against VREFM. The offset cancels in a difference of two strobes, not in one. Fix: the search moves the input
+  by codes only and stops at 510 or 511, either of which shows T511 and T512 (codes.width_511).
+- **Errors equal in every slot (second review S1) found on transistors.** Symptom: bit_cycle at tt_27C_1v20:
+  +119..+154 uV for kept bits, +178..+234 uV for stepped-back bits. Cause, from the waveforms of slots 3 and 4:
+  phiF's opening charge reaches CF (about 1.6 to 3 fC), and phi3's opening charge leaves A 85 uV below VREFN
+  before the next share. Consequence: the first midscale search found code 511 about 2.5 LSB wide. Fix: in the
+  switches' second cut (see Switches).
+- **Integrator settling on a falling step.** Symptom: integ_step at tt_27C_1v20: 43.4 mV left 200 ns after the
+  MSB transfer at VIN = 0.25 V (0.14 mV on the rising step). Cause: VOP kicked up to 0.64 V when A jumped, then fell
+  slew-limited by the class-A sink and undershot to 0.202 V. Not seen again once the sink's gate was coupled to the
+  first stage (XCB/XRB in analog/opamp.spice): 0.0295 mV at tt_27C_1v20 on that netlist.
+- **Integrator settling at the slow corners: phi3.** Symptom: integ_step 3.72 mV at ss_m40C_1v08 and 1.93 mV at
+  ss_85C_1v08 (op-amp of the second cut; transfers settled to 0.08 mV or less). Cause: the MSB step-back moves A by
+  0.3 V through phi3, whose 1u NMOS (2.4 kohm at ss_m40C_1v08, inside the block's 10 kohm budget) gave A itself a
+  time constant of about 39 ns into C2; A was still 2.4 mV off 200 ns after the edge. Fix: phi3 at 4u with a 2u
+  dummy, C1T's junction balance raised to match: 0.0768 mV (ss_m40C_1v08) and 0.02 mV (ss_85C_1v08).
+- **Conversions stopped with "Timestep too small ... cause unrecorded".** Symptom: in whole-ADC runs with a 25 ns
+  maximum step, one run in a few stopped, mostly 125 to 190 ns after a phiF edge (where the inverter after the
+  phiF trail's delay RC switches), twice 10 to 20 ns after a strobe; adc_osr at tt_27C_1v20 stopped at 343.5 us, and
+  a scratch whole run stopped 5 of 12 adc_trim runs. Cause: numerical, not found in full. Tried on copies of the
+  stopped runs: a 10 ns maximum step completed two of them, but a later ss_m40C_1v08 bit_cycle stopped at 29.9 us
+  with it (170 ns after phiF opened); rshunt = 1e12 stopped earlier; trapezoidal integration stopped at 33.9 us;
+  chgtol = 1e-13 at 10 ns stopped at 63.9 us; a 5 ns maximum step completed it (1 min 52 s against about 1 min 40 s
+  at 10 ns: the edges, not the cap, set most steps), as it did adc_osr at tt_27C_1v20. Fix: 5 ns maximum step in
+  every conversion bench (adc_dc, adc_osr, bit_cycle, the conversions of adc_trim), as integ_step had.
+- **A stopped run was read as whole.** Symptom: a bit_cycle copy that stopped at 69.9 us printed a full set of
+  figures. Cause: ngspice still runs wrdata after a transient that stopped, writing the part it simulated. Fix: every
+  post step gives read_wrdata the stop time of its deck's tran, and a shorter record fails (tests: a cut record,
+  and each post's stop time against its deck).
+
+## Switches: design failures
+
+- **Charge of phi2 on C1T, 6.3 fC at ff_85C_1v32.** Symptom: switch_stress printed q_2_c1t_fc = -6.29 (0.63 mV on
+  C1, about 1 LSB) with no dummy on phi2. C1T carries that charge into every later bit: C1T settles near
+  VREFN - 2q/C1 and bits 8 to 10 lose their weight. Cause: phi2 had no dummy because C1T is not among the nodes
+  named as sensitive; the floating C1T-A pair also lends the channel charge while phi2 is closed. Fix: half-size
+  dummies on both C1T and A, gate lifted from VREFM on the opposite phase; q_2_c1t_fc fell to 0.005 fC at
+  ff_85C_1v32 and -0.05 fC at tt_27C_1v20 (final switch_stress runs).
+- **Lifted gate 1.61 V at ss_m40C with VDD = 1.32 V.** Symptom: switch_stress at the crossing
+  `--corner ss_m40C_1v08 --at vdd=1.32` printed vgt_peak_v = 1.614 (limit 1.65) with the lift ratio set at
+  k = 0.78 at tt. Cause: cmim is 1.1x at the slow corners, so k rose to 0.82 there; the gate reaches
+  VREFM + k*VDD against a terminal that can be at 0 V (VOP open for one h, A before the reset). Fix: smaller
+  bootstrap caps (k = 0.73 at ss, 0.67 at ff) and the 400-ohm switches from 6u to 7u, phiF's PMOS from 14u to 16u
+  to hold Ron; vgt_peak_v at that crossing is now 1.469 V.
+- **Bench: timestep too small at node vrefm.** Symptom: switch_stress at ss_m40C_1v08 (and later tt) and
+  switch_ron at ss_85C_1v08 stopped with 'Timestep too small ... trouble with node "vrefm"' at a phase edge.
+  Cause: not found in full; VREFM feeds every bootstrap's bottom plate and had only the 50-ohm source. Fix: the
+  references get 100 pF of decoupling through 5 ohm in both benches, and switch_stress steps at 2 ns (5 ns failed
+  at tt). Both benches then completed at all four corners and at the two crossings run.
+- **Bench: gate stress under-read with VOP recovering in 30 ns.** Symptom: vgt_f_v 1.31 V where VREFM + k*VDD
+  against a 0 V terminal is about 1.5 V. Cause: the stand-in for the op-amp left the rail 5 ns after phiF or phiR
+  closed. Fix: VOP holds the rail for 50 ns and slews in 100 ns. The measured peak is still below the bound because
+  F's 10 pF pulls VOP off the rail as soon as phiF closes; the bound VREFM + k*VDD is stated beside the figure.
+- **Bench: first switch_stress took over 11 minutes.** Cause: eight instances and a 0.5 ns step cap over 17.5 us.
+  Fix: the six charge instances merged into three, step cap 2 ns: about 1.5 minutes.
+- **Bit-cycle charge errors on CF (second review S1), second cut.** All figures below are bit_cycle on the schematic,
+  from a copy of the deck with saves of F, VG and A added (op-amp and bias as committed before this cut); "CF" is the
+  change of V(F) - V(VG) over the bench's window, which leaves out the op-amp's own drift. Runs and findings:
+  - *phiF trail 2u/5u, delay 200 kohm (from 1u/2.5u, 150 kohm).* tt_27C_1v20, CF a slot: kept +7..+10 uV, stepped
+    +4..+14 uV, against -3..+1 and +10..+20 uV with the 1u trail; at slot 1 (F at 0.65 V) the trail's step on CF is
+    +23 uV against +49 uV. Kept. Open: bit_cycle runs stop now and then with "Timestep too small" 125 to 150 ns after
+    a phiF edge, where the inverter after the delay RC switches: at ss_m40C_1v08 with the 2u trail (69.9 us, and 51.9
+    us with the op-amp of its second cut) and with the 1u trail (73.9 us, same op-amp), at tt_27C_1v20 at 37.9 us (18u
+    XLPF). Tried: two more minimum inverters after the first one, to square the edge: ss_m40C_1v08 then completed
+    (keep 10.3 uV, step 5.9 uV) but tt_27C_1v20 stopped at 37.9 us; the first inverter after the RC at L = 0.5u: a
+    mismatch sample that had stopped at 25.9 us completed, ss_m40C_1v08 stopped at 39.9 us. Both taken out again.
+    Never seen at ss_85C or ff_85C. Cause not found.
+  - *Trail and phiR dummies over-returned.* F's side (CF, open loop once the trail is off) and VG (about 1 pF,
+    floating) take less than half of the channel, so half-size NMOS dummies returned too much: +22 uV (trail) and -12
+    uV (phiR) on CF a slot at tt. Fix: trail NMOS dummy 0.88u, phiR's 1.18u: tt CF -7.6..+7.1 uV a slot.
+  - *A leaked through phi4's bootstrap at ff_85C_1v32.* Symptom: A fell 35 uV/us while floating after phi3 (kept slots
+    +28..+32 uV). Cause: MXS4 (gate 0, X at VSS) conducts 0.68 nA out of A (.op of this block); longer L leaks more in
+    this kit (0.3u: 3.9 nA, 1u: 6.1 nA). Fix: MXS4 as a stack of two 1u/0.13u; A's net leak -74 pA at ff (the rest is
+    gate leakage of phi2's lifted A-side dummy), -20 pA at tt.
+  - *F leaked at 85 C.* Symptom: CF rose 9 to 10 uV/us while F floated at ss_85C_1v08: kept slots +31..+37 uV. Cause:
+    the p+ junctions on F (42u) leak from the N-well at VDD: 105 pA at ss_85C, 185 pA at ff_85C (.op). Fix: XLPF, a
+    PMOS with its well on F and S = D = VSS. With 18u: ss_85C CF kept -9..+4 uV, stepped -9..-6 uV, but ff_85C kept
+    -84..-90 uV; with 4u (kept): ss_85C CF kept +22..+30 uV, ff_85C CF kept -34..-41 uV (slot 1: -57).
+  - *Lifted dummy gates droop at ff_85C_1v32 (not fixed).* The lifted node of phiF's dummy falls from 1.43 V to 1.29 V
+    within about 3 us (block alone, F on 10 pF): 1.6 nA leaves through the cascode pull-down (MGC, drain at 1.43 V)
+    and 0.9 nA through the recharge PMOS MC. F's drift differs by about 24 uV/us (0.24 nA) between the first 2.5 us
+    after phiF opens and the time after, as the droop through the dummy's gate (about 8.5 fF) would give: kept slots
+    at ff_85C read -34..-41 uV on CF while stepped slots (F open 8 h, phiF closed through the share) read +8..+34 uV.
+    Tried: MC as a stack of two (end level 1.28 V, no change), the pull-down as a stack of two 2u (1.30 V), pull-downs
+    of 0.3u (slower droop, same 1.31 V end level, same drift of F in the first 3 us). Open.
+  - *C1T gains 194 pA at ff_85C_1v32 (.op), 168 pA of it through the gate of phi2's lifted C1T-side dummy*: about 0.1
+    mV a slot on C1 while it floats. bit_cycle does not see it (its windows cancel the share level); the bit weights
+    do. Open.
+  Rows bit_cycle_keep and bit_cycle_step after three attempts (figures keep / step, uV, VOP as the post step reads
+  it): (1) 2u trail, MXS4 stack, dummy trims: tt 46.5 / 34.5, ss_85C 143.3 / 79.8, ff_85C 23 / 40.2; (2) with an 18u
+  XLPF: ss_85C 105.0 / 64.0, ff_85C 89.7 / 12.2, tt stopped (timestep); (3) the 1u trail (its NMOS dummy 0.44u),
+  phiR's dummy 1.18u, the MXS4 stack and an 8u XLPF: ss_85C 174.8 / 80.9, ff_85C 65.2 / 34.8. Kept cut, 4u XLPF: tt
+  45.8 / 34.3, ss_m40C 17.8 / 7.6 (met), ss_85C 134.9 / 76.3, ff_85C 37.7 / 34.0. At tt and ss_85C slots 1 to 3 carry
+  most of it with CF under 30 uV: V(VG) itself moves 54 uV (tt) to 110 uV (ss_85C) over slot 1, settling with about 9
+  us in the op-amp's G7 node (read in the waveforms of the tt run), which the switches can't remove. ff_85C's figures
+  are the droop above.
+  The same cut in the project's bench (signoff sim, op-amp and bias of their second cut): tt_27C_1v20 keep 23.9 uV,
+  step 4.8 uV (both met); ss_85C_1v08 48.3 / 8.7 uV (step met); ff_85C_1v32 58.8 / 66.6 uV; ss_m40C_1v08 stopped at
+  51.9 us (timestep, above), so no figure. Mismatch samples at tt_27C_1v20 (fixed seeds): keep 30.8 / 27.4 / 24.7 uV
+  and step 5.4 / 4.0 / 3.2 uV for samples 1, 3 and 4; sample 2 stopped at 25.9 us (timestep, 130 ns after phiF opened
+  in slot 2). Best figures of the missed rows: keep 48.3 uV (ss_85C), 58.8 uV (ff_85C); step 66.6 uV (ff_85C).
+- **Gate stress margin at the crossing after the trail grew.** switch_stress at `--corner ss_m40C_1v08 --at vdd=1.32`
+  reads vgt_peak_v = 1.607 V (limit 1.65) with the 2u trail and its 200 ns delay: the gate of phiF's dummy against F
+  in the instance whose VOP the bench pulls to 0.02 V while the op-amp is open (x1). The same bench with the 1u trail
+  (150 ns) read 1.478 V (a copy of the run with the committed switches). Met, with 43 mV to spare; the four corners
+  read 1.407 (tt), 1.486 (ss_m40C), 1.447 (ss_85C) and 1.408 V (ff_85C).
+
+## DAC and trim: design failures
+
+- **Trim units of C1's unit size cannot be bridged linearly.** Symptom (hand calculation before the netlist): with
+  switched units Ct = Cu = 625 fF behind a series Cb, a step of 10 fF needs (Cb/(Cb+Cx))^2 = 1/62.5, and steps within
+  0.08% .. 0.12% need Cb + Cx >= about 127 Ct, about 80 pF. Cause: Ceff = Cb*Cx/(Cb+Cx) bends by 2*15*Ct/(Cb+Cx)
+  over the range. Fix: Cb = 5 Cu and Cfix = 1 Cu + 2 Ct keep C1's unit; the 15 switched units are Ct = Cu/40 (Cb + Cx
+  = 250 Ct), which also makes the trim add exactly 1 Cu at code 8 with ideal parts.
+- **Unit size missed the cmim edge term.** Symptom: C2 = 10.03 pF instead of 10.00 pF (tt_27C_1v20). Cause: the edge
+  capacitance 40 aF/um was taken on 2 sides of the square instead of the perimeter (4 sides). Fix: Cu 20.36 um
+  (621.8 + 3.3 fF), Ct 3.175 um (15.12 + 0.51 fF); C2 = 10.001 pF.
+- **Code 8 is not C1 = C2 with the estimated loads.** Seen: ratio_c8 = +0.37% (C1 over the A-B capacitor) and
+  -0.28% (C1 over all of A's load), all four corners. Cause: C1T carries 31 fF of Cb bottom plates and route; A
+  carries C2's 65 fF of bottom plates. Not changed: the specification sets code 8 with ideal parts; both lie within
+  the +-0.8% range, and the switches' junctions at A and C1T still add to them in the whole ADC.
+
+## Op-amp and bias: design failures
+
+- **Mirror ratio off by 2x (bias, first cut).** Symptom: a 84u tail copied 361 uA from a 4u/9 uA
+  diode instead of 190 uA. Cause: the kit's NMOS threshold depends on finger width (vth 0.219 V at
+  4u, 0.143 V at 84u in one finger, tt). Fix: every mirrored NMOS is drawn in 4u fingers (ng), the
+  same as the bias diode.
+- **First-stage gain of 30 (op-amp, first cut).** Symptom: DC gain 59.3 dB at tt_27C_1v20
+  (opamp_ac). Cause: the kit's NMOS has gds/Id about 0.5 /V at any L (0.49 at 2u, 0.36 at 6u, tt;
+  PMOS 0.05 /V), so the input pair's own gds set the first stage's output resistance. Fix: NMOS
+  cascodes on the input pair, biased from a diode on the tail node (Vds of the pair tracks the
+  tail); gain 72-76 dB at tt and ss_m40C_1v08.
+- **VG pulled 0.28 V off VREFM in the bench (opamp_ac).** Symptom: VOP at 0.83 V, VG at 0.56 V with
+  a 10 Gohm DC path. Cause: gate leakage of the 2 x 240 um2 input pair, about 30 pA at tt, across
+  10 Gohm. Fix: 100 Mohm DC path (3 mV). In the converter VG floats while it holds: 30 pA over
+  64 us on 20 pF is about 0.1 mV a conversion, to be counted with the DAC's leakage.
+- **GBW low at slow and cold (op-amp, second cut).** Symptom: 9.6 MHz at ss_m40C_1v08 against
+  13.4 MHz at tt. Cause: the bias diode ran in moderate inversion (2.25 uA/sq), the input pair in
+  weak (0.75 uA/sq), so the pair's gm did not follow 1/R; tail current fell to 57% of tt at cold.
+  Fix: bias diode at the pair's density (12u/2u at ~4 uA), tail 112 fingers; GBW 15.3 MHz there.
+- **Fewer sink fingers lowered GBW.** Symptom: 28 sink fingers gave 11.5 MHz at ss_m40C_1v08.
+  Cause: with the nulling resistor the op-amp's unity-gain crossing sits near p2 = gm6/CL.
+  Fix: 40 sink fingers.
+- **Start-up is needed (bias).** Without MS3 (a scratch copy of the cell, bias_start deck,
+  ss_m40C_1v08, 100 us run) the bias current stays at 1.8 nA: the reference stays off. With MS3 it
+  reaches 95% in 3.9 us after the ramp. At tt_27C_1v20 the cell without MS3 did start (1.8 us),
+  from leakage and the coupling of the op-amp's tail; the start-up is what holds at the cold corner.
+- **Current against GBW over corners (second cut).** Symptom: opamp_ac on the first cut (schematic)
+  gives idd_ua 191 (tt_27C_1v20), 112.5 (ss_m40C_1v08), 190 (ss_85C_1v08), 291 (ff_85C_1v32) against
+  172, with gbw_mhz 28.9, 21.8, 20.2, 34.9. Cause: a constant-gm bias keeps gm/C only to the R and C
+  corners (gm ~ 1/R; R and Cc each +-10%), and the weak-inversion pair needs I ~ T: the current at
+  ff_85C_1v32 is 2.4-2.6x that at ss_m40C_1v08. Two terms on top: the uncascoded beta-multiplier's
+  current followed VDD through MN2's Vds (the kit's NMOS gds/Id ~ 0.5 /V; idd_ua 270 at 1.08 V, 291
+  at 1.32 V, ff_85C), and the pair (W/L 60, gm/Id 15 at ss_85C_1v08) and M6 (W/L 60, gm/Id 10 there)
+  ran in moderate inversion, below the gm per uA that weak inversion gives. An intermediate sizing
+  inside 172 uA (pair 160u/1u, 60-finger tail, 24-finger sink, Cc 6 pF, uncascoded bias; idd_ua 169
+  at ff_85C_1v32) gave gbw_mhz 13.2 at ss_m40C_1v08. Fix: NMOS cascodes in the bias (supply term 2%:
+  idd_ua 159.3 to 162.7 at ff_85C), pair 240u/1u and M6 240u/1u in weak inversion, Cc 5 pF, tail 78
+  and sink 31 fingers, Rz 9.5 squares. opamp_ac (schematic): idd_ua 111.5 / 68.4 / 116.6 / 163.8,
+  gbw_mhz 24.3 / 18.5 / 19.7 / 29.8, gain_db 76.8 / 79.9 / 73.7 / 72.6, pm_deg 79.6 / 82.9 / 81.8 /
+  74.8, tail_margin_mv 196 / 151 / 176 / 237 (tt_27C_1v20, ss_m40C_1v08, ss_85C_1v08, ff_85C_1v32);
+  opamp_ug pm_ug_deg 52.8 / 54.3 / 54.2 / 49.8; bias_start settle_us 0.32 / 4.79 / 0.45 / 1.82. Cc
+  at 5 pF raises the op-amp's sampled noise, 2kT/(beta*Cc), to ~66 uV at 85 C by hand (49 uV at the
+  9 pF of the noise budget); the noise table carries the .noise figure.
+- **Start-up left on at 1.32 V and -40 C (bias, second cut).** Symptom: opamp_ac at ss_m40C_1v08
+  run at 1.32 V (a crossing of the ranges) gave idd_ua 98.7 against 68.3 at 1.08 V. Cause: MS2's gate
+  on VBN (0.30-0.32 V there) sank less than MS1 pulls up at 1.32 V: ST sat at 0.35 V and MS3 drew
+  0.43 uA from NP, raising the reference's current by 47%. Fix: MS2's gate on VCB (the cascode
+  diode, 0.41-0.71 V once running): ST within 2 mV of VSS, MS3 <= 11 nA at the four corners; idd_ua
+  70.7 at ss_m40C and 1.32 V; bias_start settle_us 2.27 there and <= 6.10 at the four corners.
+- **A larger nulling resistor slowed the integrator.** Symptom: with Rz 14 squares (3.7 kohm) in an
+  intermediate sizing (60-finger tail, Cc 6 pF), integ_step at ss_m40C_1v08 left 1.45 mV on the rising
+  transfer and 7.35 mV on the step-back, while opamp_ac showed gbw_mhz 22.9 and pm_deg 101. Cause: Rz
+  well above 1/gm6 puts a left-half-plane zero under the loop's crossover, a pole-zero doublet
+  whose slow term the 200 ns window sees; the unity-gain figure rises with it and says nothing of
+  settling. Fix: Rz 9.5 squares (~2.5 kohm): pm_ug_deg 50.9 at ff_85C_1v32 with a 160u/1u pair
+  (8 squares: 45.8), and integ_step's rising transfer 0.10 mV at ss_m40C_1v08 (0.08 mV as built).
+- **Integrator settling on the step-back at the slow corners (integrator_settling).**
+  Symptom: integ_step err_mv (schematic) 3.72 at ss_m40C_1v08 and 1.93 at ss_85C_1v08, both on the
+  MSB step-back (phi3 moves node A from VREFM to VREFN); the transfers leave <= 0.08 mV, and
+  tt_27C_1v20 and ff_85C_1v32 give 0.014 and 0.062 mV. Cause, from the waveforms of A, VG and VOP
+  (integ_step deck with those nodes saved): node A itself settles with tau ~ 39 ns (~3.9 kohm of
+  phi3 Ron on C2 = 10 pF) and is still 2.4 mV (ss_m40C_1v08) and 1.3 mV (ss_85C_1v08) from VREFN
+  200 ns after the edge; VOP follows A through C2/CF and cannot be closer than A. For 0.29 mV in
+  200 ns A needs tau <= 29 ns with an ideal op-amp, ~25 ns with this loop (phi3 <= ~2.5 kohm),
+  against the 10 kohm of its budget (switches). Attempts in the op-amp:
+  1. First cut (112-finger tail, Cc 6 pF, Rz 8 squares): 3.67 mV at ss_m40C_1v08, 2.28 mV at
+     ss_85C_1v08.
+  2. Second cut with Rz 14 squares, 60-finger tail: 7.35 mV at ss_m40C_1v08 (doublet, above).
+  3. Second cut with a 160u/1u pair (Rz 9.5 squares, 78-finger tail, Cc 5 pF): 3.99 mV at
+     ss_m40C_1v08, 2.13 mV at ss_85C_1v08.
+  4. Second cut as built, pair 240u/1u (the first cut's gate area): 3.72 mV at ss_m40C_1v08,
+     1.93 mV at ss_85C_1v08.
+  Best figure of the row (its worst corner): 3.67 mV, first cut, ss_m40C_1v08; as built 3.72 mV
+  there, inside 172 uA where the first cut drew 291 uA at ff_85C_1v32. A's own share is 2.4 mV; the
+  row stays unmet until phi3 settles A within ~25 ns. Fixed in the switches: phi3 at 4u gives
+  0.0768 mV (ss_m40C_1v08) and 0.02 mV (ss_85C_1v08) with this op-amp (whole ADC, above).
+
+## Comparator: design failures
+
+- **Noise margin at fast and hot.** Symptom: with 2 pF on each integrating node, cmp_noise estimated 37.6 uV rms at
+  ff_85C_1v32 against 40 uV (28.6 uV at tt_27C_1v20). Cause: the tail passes more current at 1.32 V and 85 C, so
+  Tint fell to 10.0 ns and gm/Id with it; noise^2 = 4kT*gamma/((gm/Id)*C*dV) leaves only C to raise. Fix: 3.0 pF each;
+  32.0 uV at ff_85C_1v32, delay at ss_m40C_1v08 from 22.8 to 32.7 ns, power at ff_85C_1v32 from 1.21 to 1.71 uW.
+- **Noise bench: Tint measured on the losing output.** Symptom: the measure of xn falling 0.3 V below VDD found
+  nothing. Cause: at +1 mV only xp falls that far; xn regenerates back to VDD. Fix: Tint from xp alone (the first
+  output to fall), which the bench's +1 mV sets.
+- **Noise bench: ngspice vectors and plots.** Symptom: `meas noise` refused ("limited to tran, dc, sp, or ac") and
+  Tint vanished after `setplot noise1`. Cause: .meas does not read noise plots; vectors belong to their plot. Fix:
+  the 10 MHz density is picked in a loop; Tint is carried across plots in a `set` variable.
+- **Delay bench: step size.** Symptom: with a 0.1 ns step a corner took 2 min 43 s (522 549 points for 52 us);
+  with a 1 ns step, 17 s, but single delays read up to 2.3 ns short (tt_27C_1v20: 19.55 against 21.86 ns; worst of
+  six 21.47 against 21.86 ns). Cause: the step caps the time step through the idle 6 us between strobes, and a 1 ns
+  cap is too coarse for the regeneration. Fix: 0.2 ns, 80 s a corner; worst of six 21.80 ns against 21.86 ns.
+- **Offset search stopped near the threshold.** Symptom: cmp_offset samples 2 and 6 at tt_27C_1v20 and two at
+  ff_85C_1v32 ended in "Timestep too small ... trouble with node clk" about 20 ns after the strobe, at trials within
+  50 uV of the sample's threshold (sample 6: -5.03 mV after a +300 mV decision). Cause: a near-metastable decision
+  with a 1 ns step; a 20 fF route load on CLK and 10 fF on the internal clock did not cure it. Fix: a time step of at
+  most 0.2 ns in each trial (the same trial also completed with a 0.1 ns step, or with trapezoidal integration).
