@@ -9,11 +9,12 @@ conversion in 128 cycles; 1.08 to 1.32 V, -40 to 85 C; sg13_lv MOS and
 cap_cmim capacitors; a 0.6 V span (0.25 to 0.85 V) from the bench reference
 (VREFN = 0.25 V, VREFM = 0.55 V).
 
-This release is the first cut of the whole converter on transistors: every
-analog block is a hand-written SPICE subcircuit on the kit, the sequencer is
-synthesisable SystemVerilog that runs inside ngspice through d_cosim. There
-is no layout, no real-number model and no trim procedure yet; these, and every
-figure not met, are listed in `signoff/pending`.
+This release is the converter's first cut on transistors, with the op-amp, its
+bias and the switches in their second cut: every analog block is a
+hand-written SPICE subcircuit on the kit, the sequencer is synthesisable
+SystemVerilog that runs inside ngspice through d_cosim. There is no layout,
+no real-number model and no trim procedure yet; these, and every figure not
+met, are listed in `signoff/pending`.
 
 ## How it works
 
@@ -37,10 +38,10 @@ and the plan's architecture.
 
 | block | file | what |
 |---|---|---|
-| switches | `analog/switches.spice` | eight transmission gates with inverter drivers; NMOS gates lifted by a bootstrap cap per switch (φ4 from node A, the others from VREFM), φ3 plain; half-size dummies |
+| switches | `analog/switches.spice` | eight transmission gates with inverter drivers; NMOS gates lifted by a bootstrap cap per switch (φ4 from node A, the others from VREFM), φ3 plain NMOS; dummies sized to the charge each node takes; φF with a trailing switch that opens about 170 ns after it |
 | dac | `analog/dac.spice` | C1 (15 units), C2, CF (16 units of 625 fF), 4-bit trim of 0.1% steps bridged through a series cmim |
-| opamp | `analog/opamp.spice` | two-stage Miller, cascoded NMOS input pair (L from the Vth(L) sweep), PMOS second stage, Cc 9 pF with rppd nulling resistor |
-| bias | `analog/bias.spice` | constant-gm reference, rppd, start-up |
+| opamp | `analog/opamp.spice` | two-stage Miller, cascoded NMOS input pair in weak inversion (L from the Vth(L) sweep), PMOS second stage with a sink coupled to the first stage, Cc 5 pF with rppd nulling resistor |
+| bias | `analog/bias.spice` | constant-gm reference, rppd, NMOS cascodes, start-up |
 | comparator | `analog/comparator.spice` | StrongARM latch with SR latch |
 | top | `analog/adc_core.spice` | the five blocks wired |
 | sequencer | `rtl/sar_seq.sv` | 128-cycle frame, phases on both clock edges, reset, modes |
@@ -87,3 +88,5 @@ that everything that failed is on `signoff/pending`.
 - `docs/review.md`: each finding of the design reviews, its test or run, its result.
 - `docs/failures.md`: each design failure met, its cause and fix.
 - `docs/crossings.md`: the blocks' shortest benches at the crossings of the ranges.
+- `docs/noise.md`: the noise table, event by event (estimates from .noise).
+- `docs/conversion.md`: one conversion on transistors, read from its waveforms against the slot table.
