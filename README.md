@@ -61,7 +61,72 @@ and the plan's architecture.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout yet), from the whole
+sign-off run by `.ci/run` on a clean clone of commit 0a661d4 (`signoff run
+signoff/adc.toml -j 8`, its build/signoff/adc/spec/values.csv), worst value
+over the corners and mismatch samples that each row names; the noise figure
+is an estimate from .noise. Rows not met are on `signoff/pending` with their
+reasons; the model, logic and flow rows have no figure yet.
+
+| row | limit | worst figure (where; values) | status |
+|---|---|---|---|
+| codes_typical | <= 2 | 0 LSB (tt_27C_1v20; 1 values) | met |
+| codes_trimmed | <= 2 | 0 to 0.43 LSB at tt, ss_m40C, ss_85C; no figure at ff_85C_1v32 (codes 510, 511 missing at trim code 8: the search fails) | unmet, pending |
+| dnl_midscale | <= 0.5 | 0.1482 LSB (tt_27C_1v20 sample 7; 8 values) | met |
+| dnl_midscale_untrimmed | stretch | 1.4706 LSB (tt_27C_1v20 sample 1; 8 values) | stretch |
+| opamp_gain |  >= 66 | 79.8617 dB (ss_m40C_1v08; 1 values) | met |
+| opamp_pm |  >= 60 | 74.8096 deg (ff_85C_1v32; 4 values) | met |
+| integrator_settling | <= 0.29 | 0.0768 mV (ss_m40C_1v08; 4 values) | met |
+| bias_startup | <= 10 | 4.78936 us (ss_m40C_1v08; 4 values) | met |
+| power_typical | <= 300 | 156.774 uW (tt_27C_1v20; 1 values) | met |
+| sndr_nyquist |  >= 56 | no figure | pending |
+| sndr_osr32 |  >= 72 | no figure | pending |
+| model_agreement | <= 1 | no figure | pending |
+| sndr_osr32_stretch | stretch | no figure | stretch |
+| dnl_nyquist_stretch | stretch | no figure | stretch |
+| logic_bench | <= 0 | no figure | pending |
+| logic_reset | <= 0 | no figure | pending |
+| flow_violations | <= 0 | no figure | pending |
+| flow_slack_slow |  >= 0 | no figure | pending |
+| flow_slack_fast |  >= 0 | no figure | pending |
+| cmp_delay | <= 50 | 35.7812 ns (ss_85C_1v08; 4 values) | met |
+| cmp_noise | <= 40 | 32.0138 uV (ff_85C_1v32; 4 values) | met |
+| cmp_offset | <= 10 | 5.09033 mV (tt_27C_1v20 sample 6; 8 values) | met |
+| cmp_power | <= 5 | 1.72858 uW (ff_85C_1v32; 4 values) | met |
+| trim_step_min |  >= 0.08 | 0.0899604 % (ss_m40C_1v08; 4 values) | met |
+| trim_step_max | <= 0.12 | 0.101784 % (ff_85C_1v32; 4 values) | met |
+| trim_monotonic |  >= 1 | 1  (tt_27C_1v20; 4 values) | met |
+| trim_step_min_mc |  >= 0.08 | 0.0898015 % (tt_27C_1v20 sample 6; 8 values) | met |
+| trim_step_max_mc | <= 0.12 | 0.102456 % (tt_27C_1v20 sample 3; 8 values) | met |
+| trim_monotonic_mc |  >= 1 | 1  (tt_27C_1v20 sample 1; 8 values) | met |
+| noise_total | <= 110 | 256.996 uV, estimate from .noise, (ff_85C_1v32; 4 values) | unmet, pending |
+| opamp_pm_unity |  >= 45 | 49.7844 deg (ff_85C_1v32; 4 values) | met |
+| opamp_tail_margin |  >= 50 | 151.039 mV (ss_m40C_1v08; 4 values) | met |
+| opamp_gbw |  >= 15 | 18.4714 MHz (ss_m40C_1v08; 4 values) | met |
+| opamp_current | <= 172 | 163.753 uA (ff_85C_1v32; 4 values) | met |
+| osr_residue_step | 0.25 to 0.75 | 0.75 LSB (tt_27C_1v20; 1 values): at the bound, which first-order shaping over 8 codes reaches only at its extremes | met |
+| ron_phiM | <= 400 | 314.724 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi2 | <= 400 | 293.333 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi6 | <= 400 | 310.009 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phiF | <= 400 | 261.422 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phiR | <= 2000 | 1015.4 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi3 | <= 10000 | 452.735 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi1 | <= 20000 | 7909.92 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi4 | <= 20000 | 4380.35 ohm (ss_m40C_1v08; 4 values) | met |
+| gate_stress | <= 1.65 | 1.41 to 1.49 V at three corners; no figure at ff_85C_1v32 (switch_stress stopped, timestep too small) | unmet, pending |
+| bit_cycle_keep | <= 30 | 66.473 uV (ff_85C_1v32; 4 values) | unmet, pending |
+| bit_cycle_step | <= 30 | 46.86 uV (ff_85C_1v32; 4 values) | unmet, pending |
+| bit_cycle_keep_mc | <= 30 | 30.452 uV (tt_27C_1v20 sample 1; 4 values) | unmet, pending |
+| bit_cycle_step_mc | <= 30 | 11.088 uV (tt_27C_1v20 sample 1; 4 values) | met |
+
+Time (finding R8): one transistor conversion (a 77 us transient: 12.25 us of
+reset and start-up, then one 64 us frame) took 1 min 37 s to 1 min 52 s on
+one thread with three other runs on the machine (bit_cycle at tt_27C_1v20,
+copies of the deck), and about 3 min with all 8 cores busy during a whole
+sign-off. The whole CI (`.ci/run` on a clean clone, 8 cores) took 70 min 47 s (70 min 44 s of it the sign-off) and ended SIGNOFF FAIL on commit 0a661d4: every failed row was on `signoff/pending` except gate_stress at ff_85C_1v32, whose bench stopped; that row is on the list since, and the run has not been repeated. It is
+over the 45 minutes aimed at: adc_osr's sixteen conversions run as one
+transient of about 35 to 45 minutes, and signoff starts it only after the
+locked rows' runs (open as ci_time on `signoff/pending`).
 
 ## Commands
 

@@ -52,6 +52,14 @@ Figures are from schematic simulations (no layout yet); each names its bench and
   figures. Cause: ngspice still runs wrdata after a transient that stopped, writing the part it simulated. Fix: every
   post step gives read_wrdata the stop time of its deck's tran, and a shorter record fails (tests: a cut record,
   and each post's stop time against its deck).
+- **Missing codes 510 and 511 at ff_85C_1v32 before trim.** Symptom: adc_trim at ff_85C_1v32 (sign-off run of
+  0e7400b, stopped before its end) found no input giving 510 or 511 at trim code 8: 509 at VIN = 0.5516846 V, then 512
+  at 0.5518494 V, 0.28 LSB above; the search fails there, as R7 requires, and the row codes_trimmed has no figure at
+  that corner. Cause: not found yet. The first suspect is the charge error of the bit cycles at 85 C (bit_cycle
+  at ff_85C_1v32: kept slots -66 uV, stepped-back -47 uV, all of one sign), which narrows code 511 by about 0.9 LSB
+  over the nine slots after the MSB (second review S1); but C1/C2 at code 8 (0.9985) widens it by about 0.8 LSB, so
+  the two alone leave it near 1 LSB, not below 0. Open; no attempt yet. The other corners find 510 or 511 (w_c8 2.1
+  to 2.7 LSB).
 
 ## Switches: design failures
 
@@ -129,6 +137,10 @@ Figures are from schematic simulations (no layout yet); each names its bench and
   in the instance whose VOP the bench pulls to 0.02 V while the op-amp is open (x1). The same bench with the 1u trail
   (150 ns) read 1.478 V (a copy of the run with the committed switches). Met, with 43 mV to spare; the four corners
   read 1.407 (tt), 1.486 (ss_m40C), 1.447 (ss_85C) and 1.408 V (ff_85C).
+- **switch_stress stopped at ff_85C_1v32 after phi3 was widened.** Symptom: in the sign-off run of 0a661d4 the bench
+  stopped at 5.5 us, "Timestep too small ... trouble with node vrefm", so gate_stress has no figure at that corner
+  (1.41 to 1.49 V at the three others); the same stop at the ss_m40C_1v08_pbcs crossing (docs/crossings.md). Before
+  phi3 went from 1u to 4u the bench ran at ff_85C_1v32 (1.408 V). Cause not found; open on signoff/pending.
 
 ## DAC and trim: design failures
 

@@ -19,6 +19,23 @@ before the switch that ends the event opens.
   analog/bias.spice and analog/switches.spice changed and not yet committed).
   A later change to a block changes these figures: rerun the bench.
 
+**Sign-off run.** The op-amp and switches changed after the runs tabled below
+(second cut of the op-amp: Cc 5 pF; phi3 4u). The whole sign-off run of commit
+0a661d4 (CI, schematic, estimates from .noise) gives, per event in uV:
+
+| event | tt_27C_1v20 | ss_m40C_1v08 | ss_85C_1v08 | ff_85C_1v32 |
+|---|---|---|---|---|
+| sample (worst VIN) | 32.4 | 25.1 | 31.6 | 39.7 |
+| cfreset | 24.1 | 19.4 | 24.7 | 28.1 |
+| transfer | 43.8 | 32.7 | 41.6 | 53.1 |
+| stepback | 43.2 | 33.0 | 41.2 | 52.0 |
+| c2reset | 47.6 | 34.4 | 43.3 | 59.2 |
+| share | 35.3 | 26.2 | 33.4 | 43.3 |
+| op-amp at the strobe | 73.2 | 63.1 | 76.9 | 83.5 |
+| **n_total_uv** | **212.2** | **162.5** | **201.3** | **257.0** |
+
+The tables below are of the earlier netlist and show how each event is taken.
+
 ## How each event is taken
 
 | event | switch that ends it | closed before it | quantity frozen |
