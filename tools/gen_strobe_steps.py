@@ -11,9 +11,10 @@ each corner, which caps the step there and nowhere else.
 """
 import sys
 
+from tools.adcmeas.cycle import H_S   # half a clock cycle, as the measurements read it
+
 FRAME0_S = 12.25e-6     # first frame's cycle 0 (RST_N released at 1 us; adc_frame.inc)
 FRAME_S = 64e-6         # 128 cycles of the 2 MHz clock
-H_S = 250e-9            # half a clock cycle
 FRAMES = 16             # the longest bench (adc_osr) converts 16 frames
 STEP_S = 0.2e-9
 WINDOW_S = 40e-9
