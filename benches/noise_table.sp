@@ -104,13 +104,15 @@ CRF rf 0 1p
 XRT rt 0 0 rppd w=1u l=12u
 CRT rt 0 1p
 * operating point: transient from a uic start, no DC iteration (the bias's start-up and the latches defeat
-* gmin and source stepping). Each event sets its own in the control block: 10 us in 1 ns steps where closed
+* gmin and source stepping). Each event sets its own in the control block: 10 us in 5 ns steps where closed
 * switches drive every node that counts (the bias starts within it); where an island sits in the loop
-* (integrator phases, F held aside), 20 us in 1 ns steps with every source ramped up over the first 5 us, so
+* (integrator phases, F held aside), 20 us in 5 ns steps with every source ramped up over the first 5 us, so
 * that the islands rise with A and VOP and the op-amp never rails. Without the ramp the island is left to
 * its 1e7 keeper (tau 0.1-0.2 ms): a 500 us op in 50 ns steps settled it at tt_27C_1v20 (transfer and share
 * within 1.3% and 2.7% of the ramped op's figures, on an earlier netlist) but stopped, 'timestep too small', at 85 C.
-.optran 0 0 0 1n 10u 0
+* 5 ns steps, not 1 ns: every figure of the table at tt_27C_1v20 the same to five digits (n_total_uv 212.156 both),
+* in a quarter of the time (149 s against 560 s a corner).
+.optran 0 0 0 5n 10u 0
 .control
 set num_threads=1
 * Sparse 1.3, not KLU: KLU breaks .noise (tool notes)
@@ -128,7 +130,7 @@ alterparam sf=1
 alterparam vin_v=0.25
 reset
 destroy all
-optran 0 0 0 1n 10u 0
+optran 0 0 0 5n 10u 0
 noise v(xcore.a, xcore.b) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1
@@ -173,7 +175,7 @@ alterparam sf=1
 alterparam vin_v=0.55
 reset
 destroy all
-optran 0 0 0 1n 10u 0
+optran 0 0 0 5n 10u 0
 noise v(xcore.a, xcore.b) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1
@@ -218,7 +220,7 @@ alterparam sf=1
 alterparam vin_v=0.85
 reset
 destroy all
-optran 0 0 0 1n 10u 0
+optran 0 0 0 5n 10u 0
 noise v(xcore.a, xcore.b) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1
@@ -263,7 +265,7 @@ alterparam sf=1
 alterparam vin_v=0.55
 reset
 destroy all
-optran 0 0 0 1n 10u 0
+optran 0 0 0 5n 10u 0
 noise v(xcore.c1t, vrefn) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1
@@ -308,7 +310,7 @@ alterparam sf=1
 alterparam vin_v=0.55
 reset
 destroy all
-optran 0 0 0 1n 10u 0
+optran 0 0 0 5n 10u 0
 noise v(xcore.vg, xcore.f) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1
@@ -353,7 +355,7 @@ alterparam sf=1
 alterparam vin_v=0.55
 reset
 destroy all
-optran 0 0 0 1n 20u 5u
+optran 0 0 0 5n 20u 5u
 noise v(xcore.f, xcore.vg) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1
@@ -398,7 +400,7 @@ alterparam sf=1
 alterparam vin_v=0.55
 reset
 destroy all
-optran 0 0 0 1n 20u 5u
+optran 0 0 0 5n 20u 5u
 noise v(xcore.vop, vrefm) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1
@@ -461,7 +463,7 @@ alterparam sf=1
 alterparam vin_v=0.55
 reset
 destroy all
-optran 0 0 0 1n 20u 5u
+optran 0 0 0 5n 20u 5u
 noise v(xcore.f, xcore.vg) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1
@@ -506,7 +508,7 @@ alterparam sf=0
 alterparam vin_v=0.55
 reset
 destroy all
-optran 0 0 0 1n 20u 5u
+optran 0 0 0 5n 20u 5u
 noise v(xcore.a, xcore.b) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1
@@ -551,7 +553,7 @@ alterparam sf=1
 alterparam vin_v=0.55
 reset
 destroy all
-optran 0 0 0 1n 20u 5u
+optran 0 0 0 5n 20u 5u
 noise v(xcore.f, xcore.vg) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1
@@ -596,7 +598,7 @@ alterparam sf=1
 alterparam vin_v=0.55
 reset
 destroy all
-optran 0 0 0 1n 20u 5u
+optran 0 0 0 5n 20u 5u
 noise v(xcore.vop, vrefm) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1
@@ -659,7 +661,7 @@ alterparam sf=1
 alterparam vin_v=0.55
 reset
 destroy all
-optran 0 0 0 1n 10u 0
+optran 0 0 0 5n 10u 0
 noise v(rf) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1
@@ -696,7 +698,7 @@ echo "refr_lf_pct = $&lfp"
 alterparam vin_v=0.55
 reset
 destroy all
-optran 0 0 0 1n 10u 0
+optran 0 0 0 5n 10u 0
 noise v(rt) vins dec 20 1k 10g
 setplot noise1
 strcmp nzok $curplot noise1

@@ -173,7 +173,9 @@ foreach i 1 2
     save x{$i}.e_$s x{$i}.xe_$s x{$i}.ye_$s x{$i}.pe_$s x{$i}.qe_$s
   end
 end
-tran 2n 17.5u
+* 1 ns maximum step: at 2 ns (the default for a 2 ns print step) the run stopped at ff_85C_1v32, and at 2 or 5 ns at
+* the ss_m40C_1v08_pbcs crossing, 'timestep too small' at node vrefm (docs/failures.md, switches)
+tran 1n 17.5u 0 1n
 * ---- gate stress: every gate-to-source and gate-to-drain pair that a lifted node reaches ----------------------------
 let vgt = 0
 let vgb = 0

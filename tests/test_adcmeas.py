@@ -291,9 +291,56 @@ def test_midscale_search_with_planted_comparator_offset(offset_mv):
     # a comparator offset of 10 mV (17 LSB) puts the nominal input near code 494
     # or 528; the search must still end on 511 and read its width.
     calls = []
-    w = adc_trim.midscale_width(8, model_conv(offset_mv * 1e-3, 30e-6, calls))
+    w, t512 = adc_trim.midscale_width(8, model_conv(offset_mv * 1e-3, 30e-6, calls))
     assert w == pytest.approx(1 + 9 * 30e-6 / C.LSB_V, abs=1e-6)
     assert len(calls) <= 4
+    # T512 is VREFM + offset in this model; the estimate is within half the code
+    assert abs(t512 - (0.55 + offset_mv * 1e-3)) <= 0.5 * C.LSB_V * (1 + w)
+
+
+def trim_conv(offset_v, calls):
+    """model_conv whose slot error follows the trim code, as C1/C2 does on
+    transistors: T512 stays, T511 moves, code 511 is 1.9 LSB wide at code 8
+    and 0.1 LSB at code 12."""
+    def conv(vin, trim):
+        calls.append((vin, trim))
+        return model_conv(offset_v, (10 - trim) * 0.05 * C.LSB_V)(vin, trim)
+    return conv
+
+
+OFFSETS_MV = [-5.0, -3.1, -1.7, -0.4, 0.0, 0.3, 1.2, 2.6, 4.4]
+
+
+def test_later_searches_start_from_t512():
+    placed = nominal = 0
+    for off in OFFSETS_MV:
+        calls = []
+        conv = trim_conv(off * 1e-3, calls)
+        w8, t8 = adc_trim.midscale_width(8, conv)
+        assert w8 == pytest.approx(1.9, abs=1e-6)
+        n8 = len(calls)
+        w12, t12 = adc_trim.midscale_width(12, conv, start=adc_trim.start_for(t8, 0.5))
+        assert w12 == pytest.approx(0.1, abs=1e-6)
+        w10, _ = adc_trim.midscale_width(10, conv, start=adc_trim.start_for(0.5 * (t8 + t12), 1.0))
+        assert w10 == pytest.approx(1.0, abs=1e-6)
+        placed += len(calls) - n8
+        calls.clear()
+        for code, w in ((12, 0.1), (10, 1.0)):     # both from the nominal centre
+            assert adc_trim.midscale_width(code, conv)[0] == pytest.approx(w, abs=1e-6)
+        nominal += len(calls)
+    assert placed < nominal
+
+
+def test_t512_from_and_start_for():
+    lsb = C.LSB_V
+    assert adc_trim.t512_from(511, 0.5, 2.0) == pytest.approx(0.5 + 1.0 * lsb)
+    assert adc_trim.t512_from(510, 0.5, 2.0) == pytest.approx(0.5 + 2.5 * lsb)
+    assert adc_trim.t512_from(511, 0.5, 0.2) == pytest.approx(0.5 + 0.1 * lsb)
+    with pytest.raises(ValueError):
+        adc_trim.t512_from(512, 0.5, 1.0)
+    assert adc_trim.start_for(0.6, 1.0) == pytest.approx(0.6 - lsb)
+    assert adc_trim.start_for(0.6, 0.5) == pytest.approx(0.6 - 0.75 * lsb)
+
 
 
 def test_midscale_search_fails_when_511_is_missing():
@@ -301,8 +348,67 @@ def test_midscale_search_fails_when_511_is_missing():
         code = 509 if vin < 0.55 else 512
         s = np.full(10, -0.1 * C.LSB_V if code < 512 else 0.1 * C.LSB_V)
         return code, s
-    with pytest.raises(adc_trim.SearchError):
+    with pytest.raises(adc_trim.MissingCodes) as err:
         adc_trim.midscale_width(8, conv)
+    assert 0.55 <= err.value.t512 < 0.55 + 0.5 * C.LSB_V
+
+
+def test_search_without_a_bracket_fails_plainly():
+    def conv(vin, trim):      # always below: no pair of codes brackets 511
+        return 300, np.full(10, -0.1 * C.LSB_V)
+    with pytest.raises(adc_trim.SearchError) as err:
+        adc_trim.midscale_width(8, conv)
+    assert not isinstance(err.value, adc_trim.MissingCodes)
+
+
+def width_conv(width_of, calls, offset_v=1.3e-3):
+    """model_conv whose code 511 is width_of(trim) LSB wide (an error of
+    (w - 1)/9 LSB in each of the nine slots after the MSB). Down to about
+    -1.1 LSB the search still meets code 510 and reads the width; from -1.5
+    LSB codes 510 and 511 are missing."""
+    def conv(vin, trim):
+        calls.append((vin, trim))
+        return model_conv(offset_v, (width_of(trim) - 1.0) / 9 * C.LSB_V)(vin, trim)
+    return conv
+
+
+@pytest.mark.parametrize("width_of, pair, missing, code", [
+    (lambda t: 1 + 0.45 * (10 - t), (8, 12), [], 10),        # typical: 1.9 LSB at 8
+    (lambda t: 1 + 0.9 * (9 - t), (8, 10), [12], 9),         # -1.7 LSB at 12: codes missing
+    (lambda t: 1 + 0.7 * (3.6 - t), (4, 0), [8], 4),         # missing at 8, 4 still narrow
+    (lambda t: 1 + 0.9 * (5 - t), (4, 6), [8], 5),           # missing at 8, 4 wide, 8 known missing
+])
+def test_pick_codes(width_of, pair, missing, code):
+    calls = []
+    conv = width_conv(width_of, calls)
+    got, miss = adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
+    (a, w_a, _), (b, w_b, _) = got
+    assert (a, b) == pair and miss == missing
+    assert w_a == pytest.approx(width_of(a), abs=1e-6)
+    assert w_b == pytest.approx(width_of(b), abs=1e-6)
+    assert C.trim_code(a, w_a, b, w_b)[0] == code
+
+
+def test_pick_codes_fails_when_no_second_code_has_511():
+    # readable only at 8 and below: 12, 10 and 9 have no 511; neither way loops
+    calls = []
+    conv = width_conv(lambda t: 1.9 if t <= 8 else -2.0, calls)
+    with pytest.raises(adc_trim.SearchError):
+        adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
+    assert sorted({t for _, t in calls}) == [8, 9, 10, 12]
+    calls.clear()
+    conv = width_conv(lambda t: 0.2 if t >= 8 else -2.0, calls)     # below: 4, 6, 7 missing
+    with pytest.raises(adc_trim.SearchError):
+        adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
+    assert sorted({t for _, t in calls}) == [4, 6, 7, 8]
+
+
+def test_pick_codes_fails_when_no_code_has_511():
+    calls = []
+    conv = width_conv(lambda t: -2.0, calls)
+    with pytest.raises(adc_trim.MissingCodes):
+        adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
+    assert sorted({t for _, t in calls}) == [0, 4, 8]
 
 
 def test_inline_expands_root_includes(tmp_path, monkeypatch):

@@ -25,7 +25,7 @@ that figure, judged here only for information.
 | opamp_ug pm_ug_deg | opamp_pm_unity >= 45 | 55.7 | 48.8 | 47.2 | 57.5 |
 | bias_start settle_us | bias_startup <= 10 | 2.0 | 0.49 | 4.1 | 1.9 |
 | switch_ron (worst row) | ron_* | all met; worst phiM 384 ohm of 400 at ss_m40C_1v08_pbcs | | | |
-| switch_stress vgt_peak_v | gate_stress <= 1.65 | 1.609 | 1.207 | **no figure** | 1.546 |
+| switch_stress vgt_peak_v | gate_stress <= 1.65 | 1.609 | 1.207 | **no figure** (1.271 with a 1 ns step, below) | 1.546 |
 | cmp_delay delay_ns | cmp_delay <= 50 | 27.4 | 17.3 | 27.6 | 20.0 |
 | cmp_delay power_uw | cmp_power <= 5 | 1.89 | 1.14 | 1.05 | 2.07 |
 | trim_steps | trim_step_min/max, monotonic | met: steps 0.0900 to 0.1018 %, monotonic | | | |
@@ -36,10 +36,14 @@ that figure, judged here only for information.
 Failing cases kept (on `signoff/pending` under `crossings`):
 
 - switch_stress at ss_m40C_1v08_pbcs stopped at 0.615 us, "Timestep too
-  small ... trouble with node vrefm": no gate-stress figure at that crossing.
-  The same bench ran at the three other crossings and at the four locked
-  corners. The bench's earlier stop at node vrefm (docs/failures.md,
-  switches) was cured by decoupling the references; this one is not yet.
+  small ... trouble with node vrefm": no gate-stress figure at that crossing
+  in that run. Mended afterwards by a 1 ns maximum step in the bench
+  (docs/failures.md, switches); `signoff sim signoff/crossings.toml
+  switch_stress --corner` at the four crossings then read 1.609
+  (ss_m40C_1v32), 1.207 (ff_85C_1v08), 1.271 (ss_m40C_1v08_pbcs) and
+  1.546 V (ff_85C_1v32_pwcs), and the four locked corners 1.411 (tt),
+  1.488 (ss_m40C_1v08), 1.451 (ss_85C_1v08) and 1.408 V (ff_85C_1v32). The
+  other benches were not run again at the crossings.
 - gate_stress at ss_m40C_1v32 is met with 41 mV to spare (1.609 V, phiF's
   dummy gate against F).
 - bit_cycle misses at every crossing, worst at fast and hot: kept bits 106 uV

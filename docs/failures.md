@@ -58,8 +58,18 @@ Figures are from schematic simulations (no layout yet); each names its bench and
   that corner. Cause: not found yet. The first suspect is the charge error of the bit cycles at 85 C (bit_cycle
   at ff_85C_1v32: kept slots -66 uV, stepped-back -47 uV, all of one sign), which narrows code 511 by about 0.9 LSB
   over the nine slots after the MSB (second review S1); but C1/C2 at code 8 (0.9985) widens it by about 0.8 LSB, so
-  the two alone leave it near 1 LSB, not below 0. Open; no attempt yet. The other corners find 510 or 511 (w_c8 2.1
-  to 2.7 LSB).
+  the two alone leave it near 1 LSB, not below 0. The other corners find 510 or 511 (w_c8 2.1 to 2.7 LSB).
+  Attempt 1 (the trim's choice of codes, not the circuit): where inputs under 0.5 LSB apart give 509 and 512, codes
+  510 and 511 are missing at that trim code, code 511 is narrower than 0, and the pair moves to lower codes, which
+  widen it (tools/adc_trim.py, pick_codes). adc_trim at ff_85C_1v32 (`signoff sim ... --corner ff_85C_1v32`, this
+  netlist): code 8 missing after six conversions, w_c4 0.091 LSB, w_c0 2.095 LSB, slope -0.501 LSB a code, trim code
+  2, 1.086 LSB wide there (dnl_mid 0.086 LSB). Code 8 is then about -1.9 LSB wide at ff_85C_1v32 against +2.1 at
+  tt_27C_1v20: code 2 leaves two codes (1 LSB of width) of trim range at that corner, which mismatch could use up.
+  The cause of the 4 LSB spread over corners is still not found.
+- **CI read SIGNOFF OPEN as a failure.** Symptom: the CI run of af57234 ended "ci: SIGNOFF OPEN adc (not signed
+  off): ... (exit 0)" and exit 1 after 4139 s, although signoff had exited 0 with every failure on the pending list.
+  Cause: `.ci/run` matched the verdict line against the bare words "SIGNOFF PASS" and "SIGNOFF OPEN", and the line
+  goes on after them ("SIGNOFF OPEN adc (not signed off): ..."). Fix: the patterns take the words as the line's start.
 
 ## Switches: design failures
 
@@ -140,7 +150,12 @@ Figures are from schematic simulations (no layout yet); each names its bench and
 - **switch_stress stopped at ff_85C_1v32 after phi3 was widened.** Symptom: in the sign-off run of 0a661d4 the bench
   stopped at 5.5 us, "Timestep too small ... trouble with node vrefm", so gate_stress has no figure at that corner
   (1.41 to 1.49 V at the three others); the same stop at the ss_m40C_1v08_pbcs crossing (docs/crossings.md). Before
-  phi3 went from 1u to 4u the bench ran at ff_85C_1v32 (1.408 V). Cause not found; open on signoff/pending.
+  phi3 went from 1u to 4u the bench ran at ff_85C_1v32 (1.408 V). Cause not found in full: where the run stops moves
+  with the step, as for the first stop at vrefm above (ss_m40C_1v08_pbcs: 5.36 us with a 5 ns maximum step, 0.615 us
+  with 2 ns), so the run is marginal rather than one edge being wrong. Tried: a 5 ns maximum step completed
+  ff_85C_1v32 (1.409 V) but not the crossing. Fix: a 1 ns maximum step; then the four locked corners read 1.411
+  (tt), 1.488 (ss_m40C_1v08), 1.451 (ss_85C_1v08) and 1.408 V (ff_85C_1v32), and all four crossings complete
+  (docs/crossings.md; ss_m40C_1v08_pbcs 1.271 V). A corner takes about 6 to 7 minutes, not 2 to 3.
 
 ## DAC and trim: design failures
 

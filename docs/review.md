@@ -13,7 +13,7 @@ result. A result names the run that made it; "open" items are also on
 | R4 noise budget at 4 pF | C1 = C2 = CF = 10 pF in analog/dac.spice; `cmp_noise` (estimate from .noise); `noise_table`: each sampling, reset and transfer event of a Nyquist conversion as a .noise of adc_core, and the input-referred total (row noise_total, project, max 110 uV, every corner; docs/noise.md) | bench built; the total misses at every corner (estimate from .noise, see README): open on signoff/pending |
 | R5 switch charge depended on the decision | slot table in rtl/sar_seq.sv (phiF opens and phiR closes once a slot whatever the decision; CF held aside before phi2 opens); `bit_cycle` at ff_85C_1v32 | see README results table |
 | R6 CF never cleared on under-range or after reset | reset sequence in rtl/sar_seq.sv (all phases open, one dead cycle, 20 clearing cycles, MODE stored as 0); the end-code rule of R6 was removed after S2; the logic bench cases are not built yet | open: logic bench on signoff/pending |
-| R7 midscale DNL bench converted around the ideal transition | `adc_trim` moves VIN until a conversion gives 511 and fails otherwise; tests/test_adcmeas.py plants a 10 mV comparator offset (+/-) in a charge-level model of the conversion and checks that the search ends on 511 | tests pass (`make test`) |
+| R7 midscale DNL bench converted around the ideal transition | `adc_trim` moves VIN until a conversion gives 510 or 511 and fails otherwise; tests/test_adcmeas.py plants a 10 mV comparator offset (+/-) in a charge-level model of the conversion and checks that the search ends there. Where inputs under 0.5 LSB apart give 509 and 512 (codes 510 and 511 missing at that trim code, as at ff_85C_1v32 at code 8), the pair of trim codes moves away from that code (`pick_codes`; tests with widths of -1.7 to -2 LSB at one or more codes, and a pair that can't be found, which fails) | tests pass (`make test`) |
 | R8 CI time | seconds per transistor conversion and the CI time recorded in README | one conversion takes 1 min 37 s to 1 min 52 s with a few runs on the machine and about 3 min with all 8 cores busy; the whole CI is over 45 minutes (README): open as ci_time on signoff/pending |
 | R9 one trim step left 0.33 LSB | `trim_steps`: C1/C2 at all 16 codes, rows trim_step_min, trim_step_max, trim_monotonic at every corner | see README results table |
 | R10 three dead cycles per bit | slot table in rtl/sar_seq.sv; the phases of one whole-ADC frame on transistors read h by h against the slot table (docs/conversion.md); the logic bench's check of every pair of phases is not built yet | phases match the slot table in the one frame read; logic bench open on signoff/pending |
