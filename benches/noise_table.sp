@@ -110,8 +110,8 @@ CRT rt 0 1p
 * that the islands rise with A and VOP and the op-amp never rails. Without the ramp the island is left to
 * its 1e7 keeper (tau 0.1-0.2 ms): a 500 us op in 50 ns steps settled it at tt_27C_1v20 (transfer and share
 * within 1.3% and 2.7% of the ramped op's figures, on an earlier netlist) but stopped, 'timestep too small', at 85 C.
-* 5 ns steps, not 1 ns: every figure of the table at tt_27C_1v20 the same to five digits (n_total_uv 212.156 both),
-* in a quarter of the time (149 s against 560 s a corner).
+* 5 ns steps, not 1 ns: every _uv figure of the table within 0.006% of the 1 ns run's at all four corners
+* (n_total_uv 212.156 both at tt_27C_1v20), in a quarter of the time (149 s against 560 s a corner).
 .optran 0 0 0 5n 10u 0
 .control
 set num_threads=1

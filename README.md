@@ -62,7 +62,7 @@ and the plan's architecture.
 ## Results
 
 Every figure below is from the schematic (no layout yet), from the whole
-sign-off run by `.ci/run` on a clean clone of commit 0a661d4 (`signoff run
+sign-off run by `.ci/run` on a clean clone of commit fa7c3bf (`signoff run
 signoff/adc.toml -j 8`, its build/signoff/adc/spec/values.csv), worst value
 over the corners and mismatch samples that each row names; the noise figure
 is an estimate from .noise. Rows not met are on `signoff/pending` with their
@@ -71,7 +71,7 @@ reasons; the model, logic and flow rows have no figure yet.
 | row | limit | worst figure (where; values) | status |
 |---|---|---|---|
 | codes_typical | <= 2 | 0 LSB (tt_27C_1v20; 1 values) | met |
-| codes_trimmed | <= 2 | 0 to 0.43 LSB at tt, ss_m40C, ss_85C; no figure at ff_85C_1v32 (codes 510, 511 missing at trim code 8: the search fails) | unmet, pending |
+| codes_trimmed | <= 2 | 0.4306 LSB (tt_27C_1v20 and ss_85C_1v08; 4 values: 0 at ss_m40C_1v08, 0.2424 at ff_85C_1v32, where codes 510 and 511 are missing at trim code 8 and the trim takes codes 4 and 0, trim code 2) | met |
 | dnl_midscale | <= 0.5 | 0.1482 LSB (tt_27C_1v20 sample 7; 8 values) | met |
 | dnl_midscale_untrimmed | stretch | 1.4706 LSB (tt_27C_1v20 sample 1; 8 values) | stretch |
 | opamp_gain |  >= 66 | 79.8617 dB (ss_m40C_1v08; 1 values) | met |
@@ -99,7 +99,7 @@ reasons; the model, logic and flow rows have no figure yet.
 | trim_step_min_mc |  >= 0.08 | 0.0898015 % (tt_27C_1v20 sample 6; 8 values) | met |
 | trim_step_max_mc | <= 0.12 | 0.102456 % (tt_27C_1v20 sample 3; 8 values) | met |
 | trim_monotonic_mc |  >= 1 | 1  (tt_27C_1v20 sample 1; 8 values) | met |
-| noise_total | <= 110 | 256.996 uV, estimate from .noise, (ff_85C_1v32; 4 values) | unmet, pending |
+| noise_total | <= 110 | 256.997 uV, estimate from .noise, (ff_85C_1v32; 4 values) | unmet, pending |
 | opamp_pm_unity |  >= 45 | 49.7844 deg (ff_85C_1v32; 4 values) | met |
 | opamp_tail_margin |  >= 50 | 151.039 mV (ss_m40C_1v08; 4 values) | met |
 | opamp_gbw |  >= 15 | 18.4714 MHz (ss_m40C_1v08; 4 values) | met |
@@ -113,20 +113,33 @@ reasons; the model, logic and flow rows have no figure yet.
 | ron_phi3 | <= 10000 | 452.735 ohm (ss_m40C_1v08; 4 values) | met |
 | ron_phi1 | <= 20000 | 7909.92 ohm (ss_m40C_1v08; 4 values) | met |
 | ron_phi4 | <= 20000 | 4380.35 ohm (ss_m40C_1v08; 4 values) | met |
-| gate_stress | <= 1.65 | 1.41 to 1.49 V at three corners; no figure at ff_85C_1v32 (switch_stress stopped, timestep too small) | unmet, pending |
+| gate_stress | <= 1.65 | 1.4875 V (ss_m40C_1v08; 4 values) | met |
 | bit_cycle_keep | <= 30 | 66.473 uV (ff_85C_1v32; 4 values) | unmet, pending |
 | bit_cycle_step | <= 30 | 46.86 uV (ff_85C_1v32; 4 values) | unmet, pending |
 | bit_cycle_keep_mc | <= 30 | 30.452 uV (tt_27C_1v20 sample 1; 4 values) | unmet, pending |
 | bit_cycle_step_mc | <= 30 | 11.088 uV (tt_27C_1v20 sample 1; 4 values) | met |
 
 Time (finding R8): one transistor conversion (a 77 us transient: 12.25 us of
-reset and start-up, then one 64 us frame) took 1 min 37 s to 1 min 52 s on
-one thread with three other runs on the machine (bit_cycle at tt_27C_1v20,
-copies of the deck), and about 3 min with all 8 cores busy during a whole
-sign-off. The whole CI (`.ci/run` on a clean clone, 8 cores) took 70 min 47 s (70 min 44 s of it the sign-off) and ended SIGNOFF FAIL on commit 0a661d4: every failed row was on `signoff/pending` except gate_stress at ff_85C_1v32, whose bench stopped; that row is on the list since, and the run has not been repeated. It is
-over the 45 minutes aimed at: adc_osr's sixteen conversions run as one
-transient of about 35 to 45 minutes, and signoff starts it only after the
-locked rows' runs (open as ci_time on `signoff/pending`).
+reset and start-up, then one 64 us frame) took 3 min 1 s (181 s) on one
+thread on an otherwise idle machine (an adc_trim conversion deck at
+tt_27C_1v20 with `rusage`: 38 542 time points, 120 558 iterations, 162.7 s
+of it loading the matrix, which a perf profile puts mostly in the PSP
+model's evaluation), and about 3 min (182 s) in the
+sign-off with all 8 cores busy (adc_trim at tt_27C_1v20: 7 conversions in
+1271 s). adc_trim took 67 conversions over its 12 runs (83 in the run of
+0a661d4), since each search after the first starts from T512 as the first
+placed it; 13 of them at ff_85C_1v32, which now trims at codes 4 and 0.
+
+The whole CI (`.ci/run` on a clean clone of fa7c3bf, 8 cores) passed, SIGNOFF
+OPEN, in 94 min 18 s (94 min 15 s of it the sign-off). That time is not the
+project's own: a stray scratch process outside the project (a test script
+left looping) filled the machine's memory during the run, and was stopped 14
+minutes before the run ended. Every run but adc_osr had ended 40 min 13 s into
+the sign-off; adc_osr started at 23 min 33 s and ran 70 min 40 s, where it took
+41 min 15 s in the run of 0a661d4. With adc_osr at its usual 41 minutes, the sign-off would end about 65 minutes in:
+an estimate, not a run. Either way the CI is over the 45 minutes aimed at:
+adc_osr's sixteen conversions run as one transient, and signoff starts it
+only after the locked rows' runs (open as ci_time on `signoff/pending`).
 
 ## Commands
 

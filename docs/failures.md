@@ -63,7 +63,8 @@ Figures are from schematic simulations (no layout yet); each names its bench and
   510 and 511 are missing at that trim code, code 511 is narrower than 0, and the pair moves to lower codes, which
   widen it (tools/adc_trim.py, pick_codes). adc_trim at ff_85C_1v32 (`signoff sim ... --corner ff_85C_1v32`, this
   netlist): code 8 missing after six conversions, w_c4 0.091 LSB, w_c0 2.095 LSB, slope -0.501 LSB a code, trim code
-  2, 1.086 LSB wide there (dnl_mid 0.086 LSB). Code 8 is then about -1.9 LSB wide at ff_85C_1v32 against +2.1 at
+  2, 1.086 LSB wide there (dnl_mid 0.086 LSB), and the four DC codes within 0.24 LSB (codes_trimmed met there; the
+  CI run of fa7c3bf read the same). Code 8 is then about -1.9 LSB wide at ff_85C_1v32 against +2.1 at
   tt_27C_1v20: code 2 leaves two codes (1 LSB of width) of trim range at that corner, which mismatch could use up.
   The cause of the 4 LSB spread over corners is still not found.
 - **CI read SIGNOFF OPEN as a failure.** Symptom: the CI run of af57234 ended "ci: SIGNOFF OPEN adc (not signed

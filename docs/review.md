@@ -14,11 +14,11 @@ result. A result names the run that made it; "open" items are also on
 | R5 switch charge depended on the decision | slot table in rtl/sar_seq.sv (phiF opens and phiR closes once a slot whatever the decision; CF held aside before phi2 opens); `bit_cycle` at ff_85C_1v32 | see README results table |
 | R6 CF never cleared on under-range or after reset | reset sequence in rtl/sar_seq.sv (all phases open, one dead cycle, 20 clearing cycles, MODE stored as 0); the end-code rule of R6 was removed after S2; the logic bench cases are not built yet | open: logic bench on signoff/pending |
 | R7 midscale DNL bench converted around the ideal transition | `adc_trim` moves VIN until a conversion gives 510 or 511 and fails otherwise; tests/test_adcmeas.py plants a 10 mV comparator offset (+/-) in a charge-level model of the conversion and checks that the search ends there. Where inputs under 0.5 LSB apart give 509 and 512 (codes 510 and 511 missing at that trim code, as at ff_85C_1v32 at code 8), the pair of trim codes moves away from that code (`pick_codes`; tests with widths of -1.7 to -2 LSB at one or more codes, and a pair that can't be found, which fails) | tests pass (`make test`) |
-| R8 CI time | seconds per transistor conversion and the CI time recorded in README | one conversion takes 1 min 37 s to 1 min 52 s with a few runs on the machine and about 3 min with all 8 cores busy; the whole CI is over 45 minutes (README): open as ci_time on signoff/pending |
+| R8 CI time | seconds per transistor conversion and the CI time recorded in README | one conversion takes about 3 min (181 s alone, 182 s with all 8 cores busy); adc_trim's searches start from T512 as the first search placed it (67 conversions in the CI run of fa7c3bf, 83 in that of 0a661d4) and noise_table's operating points step at 5 ns (149 s a corner, was 560 s); the whole CI passed in 94 min 18 s on fa7c3bf, slowed by a stray process outside the project, about 65 min by estimate without it: over 45 minutes, open as ci_time on signoff/pending |
 | R9 one trim step left 0.33 LSB | `trim_steps`: C1/C2 at all 16 codes, rows trim_step_min, trim_step_max, trim_monotonic at every corner | see README results table |
 | R10 three dead cycles per bit | slot table in rtl/sar_seq.sv; the phases of one whole-ADC frame on transistors read h by h against the slot table (docs/conversion.md); the logic bench's check of every pair of phases is not built yet | phases match the slot table in the one frame read; logic bench open on signoff/pending |
 | R11 a held copy of VG is not a reset | C2 reset through the op-amp in unity gain (phiR, phi6, phi3 with phiF open) in rtl/sar_seq.sv; `opamp_ug` (row opamp_pm_unity, >= 45 deg with C2 as load); `bit_cycle` | see README results table |
 | S1 midscale DNL bench blind to errors equal in every slot | `adc_trim` takes the width of code 511 from one conversion that gives 511: last strobe value less the MSB strobe value (tools/adcmeas/codes.py, width_511); test_width_sees_errors_equal_in_every_slot puts +30 uV after every strobe and reads 1.46 LSB, where final residues read 1.00 | fixed; test passes |
 | S2 overload reset fires on valid inputs near the range ends in MODE = 1 | the automatic reset on four end codes is removed from rtl/sar_seq.sv; CF is cleared only by RST_N, on entering MODE = 1 and in every Nyquist sampling slot. A recovery run after a long overload needs the model | fixed in the logic; recovery bench open on signoff/pending |
-| S3 phi4's lifted gate exceeds 1.65 V at the start of a sample | phi4's gate is lifted from node A (its A side), not from VIN: G - A = k VDD whatever VIN (analog/switches.spice); `switch_stress` prints the peak gate-to-terminal voltage of every lifted device (row gate_stress, max 1.65 V, every corner; also at the crossings, docs/crossings.md) | fixed another way than suggested: 1.41 to 1.49 V at three corners and 1.609 V at the ss_m40C_1v32 crossing; no figure at ff_85C_1v32, where the bench stops (open on signoff/pending) |
+| S3 phi4's lifted gate exceeds 1.65 V at the start of a sample | phi4's gate is lifted from node A (its A side), not from VIN: G - A = k VDD whatever VIN (analog/switches.spice); `switch_stress` prints the peak gate-to-terminal voltage of every lifted device (row gate_stress, max 1.65 V, every corner; also at the crossings, docs/crossings.md) | fixed another way than suggested: 1.41 to 1.49 V at the four corners in the CI run of fa7c3bf (the bench steps at 1 ns since it stopped at ff_85C_1v32), 1.21 to 1.609 V at the four crossings |
 | S4 power row leaves out the sequencer | adc_dc adds the sequencer's 20 uW budget to the measured analog power until the routed sequencer's power exists | open: routed sequencer power on signoff/pending |
