@@ -186,16 +186,14 @@ def pick_codes(width_at, first=CODE_A, step=STEP, lo=0, hi=15):
     while True:
         if b == a:
             raise SearchError(f"adc_trim: no second trim code beside {a} (codes missing at {missing})")
-        if b in missing:
-            b = a + int((b - a) / 2)   # towards a; 0 when they are neighbours
-            continue
-        try:
-            # the second code expected narrower than 1 (0.5) or wider (1.5)
-            w_b, t_b = width_at(b, start_for(t_a, 0.5 if b > a else 1.5))
-            break
-        except MissingCodes:
-            missing.append(b)
-            b = a + int((b - a) / 2)   # towards a; 0 when they are neighbours
+        if b not in missing:
+            try:
+                # the second code expected narrower than 1 (0.5) or wider (1.5)
+                w_b, t_b = width_at(b, start_for(t_a, 0.5 if b > a else 1.5))
+                break
+            except MissingCodes:
+                missing.append(b)
+        b = a + int((b - a) / 2)       # halfway towards a; a itself when they are neighbours
     return [(a, w_a, t_a), (b, w_b, t_b)], missing
 
 
@@ -205,8 +203,8 @@ def main():
     os.makedirs(RUN, exist_ok=True)
     # The offset and T512 are the same at every trim code, so each search after
     # the first starts from T512 as the earlier ones placed it (start_for).
-    (pa, pb), missing = pick_codes(lambda c, start: midscale_width(c, start=start))
-    (code_a, w_a, t_a), (code_b, w_b, t_b) = pa, pb
+    [(code_a, w_a, t_a), (code_b, w_b, t_b)], missing = pick_codes(
+        lambda c, start: midscale_width(c, start=start))
     for c in missing:
         print(f"# trim code {c}: codes 510 and 511 missing (code 511 narrower than 0)")
     print(f"w_c{code_a}_lsb = {w_a:.4f}")
