@@ -62,7 +62,7 @@ and the plan's architecture.
 ## Results
 
 Every figure below is from the schematic (no layout yet), from the whole
-sign-off run by `.ci/run` on a clean clone of commit fa7c3bf (`signoff run
+sign-off run by `.ci/run` on a clean clone of commit 79f6ad3 (`signoff run
 signoff/adc.toml -j 8`, its build/signoff/adc/spec/values.csv), worst value
 over the corners and mismatch samples that each row names; the noise figure
 is an estimate from .noise. Rows not met are on `signoff/pending` with their
@@ -130,16 +130,15 @@ sign-off with all 8 cores busy (adc_trim at tt_27C_1v20: 7 conversions in
 0a661d4), since each search after the first starts from T512 as the first
 placed it; 13 of them at ff_85C_1v32, which now trims at codes 4 and 0.
 
-The whole CI (`.ci/run` on a clean clone of fa7c3bf, 8 cores) passed, SIGNOFF
-OPEN, in 94 min 18 s (94 min 15 s of it the sign-off). That time is not the
-project's own: a stray scratch process outside the project (a test script
-left looping) filled the machine's memory during the run, and was stopped 14
-minutes before the run ended. Every run but adc_osr had ended 40 min 13 s into
-the sign-off; adc_osr started at 23 min 33 s and ran 70 min 40 s, where it took
-41 min 15 s in the run of 0a661d4. With adc_osr at its usual 41 minutes, the sign-off would end about 65 minutes in:
-an estimate, not a run. Either way the CI is over the 45 minutes aimed at:
-adc_osr's sixteen conversions run as one transient, and signoff starts it
-only after the locked rows' runs (open as ci_time on `signoff/pending`).
+The whole CI (`.ci/run` on a clean clone of 79f6ad3, 8 cores, nothing else
+running) passed, SIGNOFF OPEN, in 59 min 44 s (59 min 42 s of it the
+sign-off), with the same figures as the table above. Every run but adc_osr
+ended 38 min 1 s into the sign-off; adc_osr started at 21 min 30 s and ran
+38 min 9 s. An earlier pass on fa7c3bf took 94 min 18 s, slowed by a stray
+process outside the project that filled the machine's memory. The CI is over
+the 45 minutes aimed at: adc_osr's sixteen conversions run as one transient,
+and signoff starts it only after the locked rows' runs (open as ci_time on
+`signoff/pending`).
 
 ## Commands
 
