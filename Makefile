@@ -9,11 +9,11 @@ SHELL := /bin/bash
 CONFIG ?= signoff/adc.toml
 CORNER ?= tt_27C_1v20
 JOBS ?= $(shell nproc)
-BENCHES := adc_dc adc_trim adc_osr integ_step bit_cycle \
+BENCHES := adc_dc adc_trim osr_carry integ_step bit_cycle \
            opamp_ac opamp_ug bias_start vth_l switch_ron switch_stress \
            cmp_delay cmp_noise cmp_offset trim_steps noise_table
 
-.PHONY: all rtl test signoff crossings clean $(BENCHES)
+.PHONY: all rtl test signoff crossings adc_osr clean $(BENCHES)
 
 all: rtl
 	signoff sim $(CONFIG) adc_dc --corner $(CORNER) --out build/sim/adc_dc -j 1
@@ -33,13 +33,18 @@ signoff: rtl
 $(BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@ -j 1
 
-# The crossings that the ranges allow, outside CI (signoff/crossings.toml):
+# The sixteen-frame run of MODE = 1 at typical, outside CI (extra/osr16.toml, about 40 minutes):
+# the mean step of eight codes for a 0.5 LSB step of the input.
+adc_osr: rtl
+	signoff sim extra/osr16.toml adc_osr --corner tt_27C_1v20 --out build/sim/adc_osr -j 1
+
+# The crossings that the ranges allow, outside CI (extra/crossings.toml):
 # slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against
 # transistors. The locked slow-cold corner ss_m40C_1v08 runs in CI.
 CROSS_BENCHES := opamp_ac opamp_ug bias_start switch_ron switch_stress cmp_delay trim_steps integ_step bit_cycle
 CROSS_CORNERS := ss_m40C_1v32,ff_85C_1v08,ss_m40C_1v08_pbcs,ff_85C_1v32_pwcs
 crossings: rtl
-	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings -j $(JOBS)
+	signoff sim extra/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings -j $(JOBS)
 
 clean:
 	rm -rf build

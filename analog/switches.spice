@@ -6,6 +6,10 @@
 *
 * Lifted gate (one bootstrap per switch, recharged in every off phase): off, MC charges Y to VDD and MXL holds X at VSS;
 * on, MT joins Y to the gate G and MXS joins X to the lift source LS, so G = LS + k*VDD with k = Cb/(Cb + gate load).
+* MT's gate p follows X while the switch is on (MPS, gate d_s: Vsg = k*VDD) and sits at VDD while it is off (MPH).
+* phiM and phi1, which have no dummy, take b_s (not Ps) as MT's gate instead, and no d_s: MT's Vsg is then
+* Y = VREFM + k*VDD, the lifted gate's own level against a terminal at 0 V; the switches with dummies keep p,
+* whose timing (d_s) their dummies' charge balance was set with (docs/failures.md, switches).
 * LS is VREFM for every lifted switch except phi4, where LS is node A (the A side of the switch): A starts at VREFN and
 * rises towards VIN, so G - A = k*VDD and G - VIN < k*VDD (the VIN = 0.85 V, A = 0.25 V case never sees VIN + VDD).
 * VOP can sit at either rail when phiR or phiF closes (the op-amp is open for one h before): with LS = VREFM the worst
@@ -41,7 +45,6 @@ XMXL4 x_4 b_4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMXS4 x_4 g_4 s_4 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMXS4B s_4 g_4 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMT4  g_4 p_4 y_4 y_4 sg13_lv_pmos w=2u l=0.13u ng=1
-XMPL4 p_4 g_4 x_4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPS4 p_4 d_4 x_4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPH4 p_4 d_4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMGC4 g_4 VDD q_4 VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -54,16 +57,11 @@ XMNM VREFM g_m A VSS sg13_lv_nmos w=7u l=0.13u ng=1
 XMPM VREFM b_m A VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
 XNIMA b_m PM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XPIMA b_m PM VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XNIMB d_m b_m VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPIMB d_m b_m VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * bootstrap as phi4; Cb = 69 fF for k = 0.73 with the 7u gate (about 20 fF) and the bootstrap's own 12 fF
 XMCM  y_m g_m VDD y_m sg13_lv_pmos w=1u l=0.13u ng=1
 XMXLM x_m b_m VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMXSM x_m g_m VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMTM  g_m p_m y_m y_m sg13_lv_pmos w=2u l=0.13u ng=1
-XMPLM p_m g_m x_m VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPSM p_m d_m x_m VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPHM p_m d_m VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMTM  g_m b_m y_m y_m sg13_lv_pmos w=2u l=0.13u ng=1
 XMGCM g_m VDD q_m VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMGDM q_m b_m VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCBM  y_m x_m cap_cmim w=6.8u l=6.8u
@@ -100,7 +98,6 @@ XMC2  y_2 g_2 VDD y_2 sg13_lv_pmos w=1u l=0.13u ng=1
 XMXL2 x_2 b_2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMXS2 x_2 g_2 VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMT2  g_2 p_2 y_2 y_2 sg13_lv_pmos w=2u l=0.13u ng=1
-XMPL2 p_2 g_2 x_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPS2 p_2 d_2 x_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPH2 p_2 d_2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMGC2 g_2 VDD q_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -117,7 +114,6 @@ XEC2  ye_2 e_2 VDD ye_2 sg13_lv_pmos w=1u l=0.13u ng=1
 XEXL2 xe_2 d_2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEXS2 xe_2 e_2 VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XET2  e_2 pe_2 ye_2 ye_2 sg13_lv_pmos w=2u l=0.13u ng=1
-XEPL2 pe_2 e_2 xe_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEPS2 pe_2 b_2 xe_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEPH2 pe_2 b_2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XEGC2 e_2 VDD qe_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -130,15 +126,10 @@ XMN1 C1T g_1 VREFM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP1 C1T b_1 VREFM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XNI1A b_1 P1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPI1A b_1 P1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XNI1B d_1 b_1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPI1B d_1 b_1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMC1  y_1 g_1 VDD y_1 sg13_lv_pmos w=1u l=0.13u ng=1
 XMXL1 x_1 b_1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMXS1 x_1 g_1 VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMT1  g_1 p_1 y_1 y_1 sg13_lv_pmos w=2u l=0.13u ng=1
-XMPL1 p_1 g_1 x_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPS1 p_1 d_1 x_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPH1 p_1 d_1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMT1  g_1 b_1 y_1 y_1 sg13_lv_pmos w=2u l=0.13u ng=1
 XMGC1 g_1 VDD q_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMGD1 q_1 b_1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCB1  y_1 x_1 cap_cmim w=4.5u l=4.5u
@@ -155,7 +146,6 @@ XMC6  y_6 g_6 VDD y_6 sg13_lv_pmos w=1u l=0.13u ng=1
 XMXL6 x_6 b_6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMXS6 x_6 g_6 VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMT6  g_6 p_6 y_6 y_6 sg13_lv_pmos w=2u l=0.13u ng=1
-XMPL6 p_6 g_6 x_6 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPS6 p_6 d_6 x_6 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPH6 p_6 d_6 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMGC6 g_6 VDD q_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -168,7 +158,6 @@ XEC6  ye_6 e_6 VDD ye_6 sg13_lv_pmos w=1u l=0.13u ng=1
 XEXL6 xe_6 d_6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEXS6 xe_6 e_6 VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XET6  e_6 pe_6 ye_6 ye_6 sg13_lv_pmos w=2u l=0.13u ng=1
-XEPL6 pe_6 e_6 xe_6 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEPS6 pe_6 b_6 xe_6 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEPH6 pe_6 b_6 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XEGC6 e_6 VDD qe_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -189,7 +178,6 @@ XMCF  y_f g_f VDD y_f sg13_lv_pmos w=1u l=0.13u ng=1
 XMXLF x_f b_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMXSF x_f g_f VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMTF  g_f p_f y_f y_f sg13_lv_pmos w=2u l=0.13u ng=1
-XMPLF p_f g_f x_f VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPSF p_f d_f x_f VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPHF p_f d_f VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMGCF g_f VDD q_f VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -206,7 +194,6 @@ XECF  ye_f e_f VDD ye_f sg13_lv_pmos w=1u l=0.13u ng=1
 XEXLF xe_f d_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEXSF xe_f e_f VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XETF  e_f pe_f ye_f ye_f sg13_lv_pmos w=2u l=0.13u ng=1
-XEPLF pe_f e_f xe_f VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEPSF pe_f b_f xe_f VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEPHF pe_f b_f VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XEGCF e_f VDD qe_f VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -235,7 +222,6 @@ XMCT  y_t g_t VDD y_t sg13_lv_pmos w=1u l=0.13u ng=1
 XMXLT x_t b_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMXST x_t g_t VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMTT  g_t p_t y_t y_t sg13_lv_pmos w=2u l=0.13u ng=1
-XMPLT p_t g_t x_t VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPST p_t d_t x_t VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPHT p_t d_t VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMGCT g_t VDD q_t VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -250,7 +236,6 @@ XECT  ye_t e_t VDD ye_t sg13_lv_pmos w=1u l=0.13u ng=1
 XEXLT xe_t d_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEXST xe_t e_t VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XETT  e_t pe_t ye_t ye_t sg13_lv_pmos w=2u l=0.13u ng=1
-XEPLT pe_t e_t xe_t VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEPST pe_t b_t xe_t VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEPHT pe_t b_t VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XEGCT e_t VDD qe_t VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -269,7 +254,6 @@ XMCR  y_r g_r VDD y_r sg13_lv_pmos w=1u l=0.13u ng=1
 XMXLR x_r b_r VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMXSR x_r g_r VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMTR  g_r p_r y_r y_r sg13_lv_pmos w=2u l=0.13u ng=1
-XMPLR p_r g_r x_r VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPSR p_r d_r x_r VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPHR p_r d_r VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMGCR g_r VDD q_r VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -283,7 +267,6 @@ XECR  ye_r e_r VDD ye_r sg13_lv_pmos w=1u l=0.13u ng=1
 XEXLR xe_r d_r VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEXSR xe_r e_r VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XETR  e_r pe_r ye_r ye_r sg13_lv_pmos w=2u l=0.13u ng=1
-XEPLR pe_r e_r xe_r VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEPSR pe_r b_r xe_r VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XEPHR pe_r b_r VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XEGCR e_r VDD qe_r VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -26,6 +26,9 @@ VOP vops 0 PWL(0 {vcm-big}
 RINP vops inp 500
 CINP inp 0 2p
 XDUT inp inn clk q vdd vss comparator
+* time step at most 0.2 ns for 60 ns after each strobe (benches/cmp_steps.inc), 1 ns elsewhere (2 ns stopped the
+* run at the third strobe, timestep too small)
+.include $ROOT/benches/cmp_steps.inc
 * load: D input stage of sg13g2_dfrbp_1
 XLN ld q vss vss sg13_lv_nmos w=0.42u l=0.13u
 XLP ld q vdd vdd sg13_lv_pmos w=0.42u l=0.13u
@@ -33,7 +36,7 @@ XLP ld q vdd vdd sg13_lv_pmos w=0.42u l=0.13u
 .control
 set num_threads=1
 save v(clk) v(q) v(vdd) v(xdut.s) v(xdut.r) v(xdut.xp) v(xdut.xn) i(vdd)
-tran 0.2n 52.2u
+tran 0.2n 52.2u 0 1n
 let vh = 0.5*v(vdd)[0]
 let tpv = 6.4u
 let t0v = 1u

@@ -2,8 +2,9 @@
 * Each trial is a transient of two strobes (CLK 250 ns high, 2 ns edges, through 200 ohm, 20 fF): the first decides a
 * previous input of -300 mV or +300 mV, the second decides INN + vtest (input moved 800 ns before it, 5 ns edge).
 * INP and INN through 500 ohm with 2 pF of node load; Q loads the D input stage of a kit flip-flop.
-* 12 halvings of +-50 mV leave 25 uV; offset_mv is the worse magnitude of the two searches. Time step at most 0.2 ns:
-* trials within 50 uV of the threshold stopped ngspice (timestep too small) at 1 ns.
+* 12 halvings of +-50 mV leave 25 uV; offset_mv is the worse magnitude of the two searches. Time step at most 0.2 ns
+* for 60 ns after the deciding strobe (benches/cmp_steps.inc), 1 ns elsewhere: trials within 50 uV of the threshold
+* stopped ngspice (timestep too small) at 1 ns.
 .param vdd=1.2
 .param vcm=0.55 vtest=0 vprev=-0.3
 VDD vdd 0 {vdd}
@@ -19,6 +20,7 @@ VOP vops 0 PWL(0 {vcm+vprev} 1.2u {vcm+vprev} 1.205u {vcm+vtest})
 RINP vops inp 500
 CINP inp 0 2p
 XDUT inp inn clk q vdd vss comparator
+.include $ROOT/benches/cmp_steps.inc
 XLN ld q vss vss sg13_lv_nmos w=0.42u l=0.13u
 XLP ld q vdd vdd sg13_lv_pmos w=0.42u l=0.13u
 .control
@@ -44,7 +46,7 @@ while j < 2
     end
     alterparam vtest = $&v
     reset
-    tran 1n 2.4u 0 0.2n
+    tran 1n 2.4u 0 1n
     let qv = -1
     meas tran qv find v(q) at=2.26u
 * previous decision, 1 us after the first strobe
@@ -75,7 +77,7 @@ while j < 2
     let v = 0.5*(lo + hi)
     alterparam vtest = $&v
     reset
-    tran 1n 2.4u 0 0.2n
+    tran 1n 2.4u 0 1n
     let qv = -1
     meas tran qv find v(q) at=2.26u
     if qv < 0

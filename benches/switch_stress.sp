@@ -165,9 +165,14 @@ rz5g n5g 0 1meg
 .control
 set num_threads=1
 save vdd vrefm cal vin1 a1 b1 c1 g1 f1 o1 vin2 a2 b2 c2 g2 f2 o2 b3 f3 a3 c3 g4 f4 f5
+* MT's gate (the bootstrap's PMOS from Y to the lifted gate): the p node, or b_s for phiM and phi1 (analog/switches.spice)
+set mtgate = ( p_4 b_m p_2 b_1 p_6 p_f p_r p_t )
 foreach i 1 2
+  let k = 0
   foreach s 4 m 2 1 6 f r t
-    save x{$i}.g_$s x{$i}.x_$s x{$i}.y_$s x{$i}.p_$s x{$i}.q_$s
+    let k = k + 1
+    set mtg = $mtgate[$&k]
+    save x{$i}.g_$s x{$i}.x_$s x{$i}.y_$s x{$i}.$mtg x{$i}.q_$s
   end
   foreach s 6 f r 2 t
     save x{$i}.e_$s x{$i}.xe_$s x{$i}.ye_$s x{$i}.pe_$s x{$i}.qe_$s
@@ -208,9 +213,12 @@ foreach i 1 2
   let tbr = v(g$i)
   let tat = v(f$i)
   let tbt = v(o$i)
+  let k = 0
   foreach s 4 m 2 1 6 f r t
+    let k = k + 1
+    set mtg = $mtgate[$&k]
     let g = v(x{$i}.g_$s)
-    let pv = v(x{$i}.p_$s)
+    let pv = v(x{$i}.$mtg)
     let yv = v(x{$i}.y_$s)
     let m1 = vecmax(abs(g - ta$s))
     let m2 = vecmax(abs(g - tb$s))

@@ -111,6 +111,12 @@ module sar_seq (
   endfunction
 
   localparam logic [NPH-1:0] PH_CLEAR = 9'b0_1_1_0_1_0_1_0_1; // PF PR P6 P3 P1
+  // First clearing cycle: phi2 closes for one half with A held at VREFN (phi1
+  // open), then one half with neither before phi1: phi2's dummies recharge
+  // their bootstraps only while phi2 is closed, and without this they would
+  // open their first time from an unlifted gate, in the first share.
+  localparam logic [NPH-1:0] PH_CLEAR_P2 = 9'b0_1_1_0_1_0_1_1_0; // PF PR P6 P3 P2
+  localparam logic [NPH-1:0] PH_CLEAR_GAP = 9'b0_1_1_0_1_0_1_0_0; // PF PR P6 P3
 
   logic [NPH-1:0] want_pos;   // phases of the half that starts at this rising edge
   logic           dec_pos;
@@ -129,7 +135,7 @@ module sar_seq (
     dec_pos  = (cyc_n == 4'd3) ? CMP : stored_bit(slot_n, sar);
     want_pos = '0;
     case (state)
-      S_DEAD:  want_pos = PH_CLEAR;
+      S_DEAD:  want_pos = PH_CLEAR_P2;
       S_CLEAR: want_pos = (rcnt == 5'd0) ? phases(4'd0, 5'd0, 1'b0, cfr_next) : PH_CLEAR;
       S_RUN:   want_pos = phases(slot_n, {cyc_n, 1'b0}, dec_pos, cfr_next);
       default: want_pos = '0;
@@ -184,7 +190,7 @@ module sar_seq (
   logic [NPH-1:0] want_neg;
   always_comb begin
     case (state)
-      S_CLEAR: want_neg = PH_CLEAR;
+      S_CLEAR: want_neg = (rcnt == RST_CYCLES[4:0] - 5'd1) ? PH_CLEAR_GAP : PH_CLEAR;
       S_RUN:   want_neg = phases(slot, {cyc, 1'b1}, stored_bit(slot, sar), cf_reset);
       default: want_neg = '0;
     endcase

@@ -77,7 +77,7 @@ def test_record_cut_short_fails(tmp_path):
 
 @pytest.mark.parametrize("post, deck", [
     ("tools/bit_cycle_post.py", "benches/bit_cycle.sp"),
-    ("tools/adc_dc_post.py", "benches/adc_dc.sp"),
+    ("tools/adc_dc_post.py", "benches/adc_codes.inc"),
     ("tools/adc_osr_post.py", "benches/adc_osr.sp"),
     ("tools/integ_step_post.py", "benches/integ_step.sp"),
     ("tools/adc_trim.py", "benches/adc_conv.inc"),
@@ -373,10 +373,11 @@ def width_conv(width_of, calls, offset_v=1.3e-3):
 
 
 @pytest.mark.parametrize("width_of, pair, missing, code", [
-    (lambda t: 1 + 0.45 * (10 - t), (8, 12), [], 10),        # typical: 1.9 LSB at 8
-    (lambda t: 1 + 0.9 * (9 - t), (8, 10), [12], 9),         # -1.7 LSB at 12: codes missing
-    (lambda t: 1 + 0.7 * (3.6 - t), (4, 0), [8], 4),         # missing at 8, 4 still narrow
-    (lambda t: 1 + 0.9 * (5 - t), (4, 6), [8], 5),           # missing at 8, 4 wide, 8 known missing
+    (lambda t: 1 + 0.45 * (10 - t), (8, 10), [], 10),        # typical: 1.9 LSB at 8, the second code is the best
+    (lambda t: 1 + 0.9 * (9 - t), (8, 10), [], 9),           # steeper than SLOPE: the line picks 9
+    (lambda t: 1 + 0.7 * (3.6 - t), (4, 3), [8], 4),         # missing at 8, 4 still narrow
+    (lambda t: 1 + 0.9 * (5 - t), (4, 6), [8], 5),           # missing at 8, 4 wide
+    (lambda t: 1 + 1.6 * (9 - t), (8, 9), [11], 9),          # the code SLOPE picks (11) has no 511: halfway back
 ])
 def test_pick_codes(width_of, pair, missing, code):
     calls = []
@@ -395,12 +396,36 @@ def test_pick_codes_fails_when_no_second_code_has_511():
     conv = width_conv(lambda t: 1.9 if t <= 8 else -2.0, calls)
     with pytest.raises(adc_trim.SearchError):
         adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
-    assert sorted({t for _, t in calls}) == [8, 9, 10, 12]
+    assert sorted({t for _, t in calls}) == [8, 9, 10]
     calls.clear()
-    conv = width_conv(lambda t: 0.2 if t >= 8 else -2.0, calls)     # below: 4, 6, 7 missing
+    conv = width_conv(lambda t: 0.2 if t >= 8 else -2.0, calls)     # below: 6 and 7 missing
     with pytest.raises(adc_trim.SearchError):
         adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
-    assert sorted({t for _, t in calls}) == [4, 6, 7, 8]
+    assert sorted({t for _, t in calls}) == [6, 7, 8]
+
+
+@pytest.mark.parametrize("a, w_a, b", [
+    (8, 1.9, 10), (8, 0.1, 6),        # both directions: wide goes up, narrow goes down
+    (8, 2.2, 10), (8, 2.3, 11),       # rounding of 2 (w - 1)
+    (8, 1.1, 9), (8, 0.9, 7),         # already near 1: one code, on the side of 1 LSB
+    (14, 4.0, 15), (1, -1.0, 0),      # clamped to the range
+    (15, 1.1, 14), (0, 0.9, 1),       # at an end, one code inwards
+])
+def test_second_code(a, w_a, b):
+    assert adc_trim.second_code(a, w_a) == b
+
+
+def test_pick_codes_needs_no_check_where_the_slope_is_nominal():
+    # 2.1 LSB at 8 and SLOPE's 0.5 LSB a code: the second code (10, at 1.1 LSB) is
+    # the line's choice, so only the searches of 8 and 10 are run
+    calls = []
+    conv = width_conv(lambda t: 1 + 0.5 * (10.2 - t), calls)
+    got, _ = adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
+    (a, w_a, _), (b, w_b, _) = got
+    assert (a, b) == (8, 10)
+    assert C.trim_code(a, w_a, b, w_b)[0] == 10
+    assert sorted({t for _, t in calls}) == [8, 10]
+    assert sum(1 for _, t in calls if t == 10) == 1      # the second search lands at once
 
 
 def test_pick_codes_fails_when_no_code_has_511():
@@ -427,6 +452,7 @@ def test_strobe_steps_file_is_current_and_on_the_strobes():
     from tools import gen_strobe_steps as G
     root = pathlib.Path(__file__).resolve().parent.parent
     assert (root / "benches/strobe_steps.inc").read_text() == G.render()
+    assert (root / "benches/cmp_steps.inc").read_text() == G.render_cmp()
     st = G.strobe_times()
     # first strobe: frame 0 at 12.25 us, bit slot 1 starts at h16, strobe at its h5
     assert st[0] == pytest.approx(17.5e-6)
@@ -435,3 +461,107 @@ def test_strobe_steps_file_is_current_and_on_the_strobes():
     assert len(st) == 160
     t = [c[0] for c in G.corners()]
     assert all(b > a for a, b in zip(t, t[1:]))          # ngspice needs rising times
+
+
+def test_cmp_steps_cover_both_comparator_benches():
+    from tools import gen_strobe_steps as G
+    root = pathlib.Path(__file__).resolve().parent.parent
+    import re
+    # cmp_offset: the second strobe of a trial (VCLK's delay plus one period)
+    off = (root / "benches/cmp_offset.sp").read_text()
+    d, per = re.search(r"VCLK clks 0 PULSE\(0 \{vdd\} (\S+)u 2n 2n 248n (\S+)u\)", off).groups()
+    assert any(t == pytest.approx((float(d) + float(per)) * 1e-6) for t in G.CMP_TIMES)
+    # cmp_delay: t0 + k tp for its eight strobes
+    dl = (root / "benches/cmp_delay.sp").read_text()
+    tp, t0 = re.search(r"\.param tp=(\S+)u t0=(\S+)u", dl).groups()
+    for k in range(8):
+        assert any(t == pytest.approx((float(t0) + k * float(tp)) * 1e-6) for t in G.CMP_TIMES)
+    c = [p[0] for p in G.corners(G.CMP_TIMES, G.CMP_WINDOW_S, G.CMP_SHIFT_S)]
+    # no corner within 50 ps of a strobe's own edges (the CLK source's corners, 2 ns edges)
+    for t in G.CMP_TIMES:
+        assert min(abs(x - e) for x in c[1:] for e in (t, t + 2e-9)) > 50e-12
+    assert all(b > a for a, b in zip(c, c[1:]))
+
+
+def integ_table(errs_mv, frames=None):
+    """pm, p3 and VOP of integ_step: a phiM edge in each frame and a step-back (phi3 at h8) in frame 1;
+    each step settles to within errs_mv[k] 200 ns after its edge and exactly 5 h later."""
+    from tools import integ_step_post as P
+    frames = frames or P.FRAMES
+    dt = 1e-9
+    t = np.arange(0, P.T_STOP + dt / 2, dt)
+    pm, p3, vop = np.zeros_like(t), np.zeros_like(t), np.full_like(t, 0.55)
+    edges = [frames[0][0] + 4e-6, frames[1][0] + 4e-6]
+    for e in edges:
+        pm[(t >= e) & (t < e + 7 * 250e-9)] = VDD
+    b = edges[1] + 8 * 250e-9
+    p3[(t >= b) & (t < b + 12 * 250e-9)] = VDD
+    # steps: +0.3 V in frame 0, -0.3 V in frame 1, +0.3 V at the step-back; each decays linearly to 0
+    # between 200 ns and 400 ns after its edge, so the error at 200 ns is exactly errs_mv[k]
+    for k, (e, dv) in enumerate(((edges[0], 0.3), (edges[1], -0.3), (b, 0.3))):
+        after = t >= e
+        vop[after] += dv
+        tail = np.clip((e + 400e-9 - t) / 200e-9, 0.0, None) * errs_mv[k] * 1e-3
+        tail[t < e + 200e-9] = errs_mv[k] * 1e-3
+        vop[after] += tail[after]
+    return {"time": t, "v(pm)": pm, "v(p3)": p3, "v(xcore.vop)": vop}
+
+
+@pytest.mark.parametrize("errs, worst", [((0.10, 0.20, 0.05), 0.20), ((0.20, 0.05, 0.10), 0.20),
+                                         ((0.01, 0.02, 0.30), 0.30)])
+def test_integ_step_reads_the_worst_step(capsys, errs, worst):
+    from tools import integ_step_post as P
+    P.report(integ_table(errs), VDD)
+    out = capsys.readouterr().out
+    assert f"err_mv = {worst:.4f}" in out
+
+
+def test_integ_step_needs_the_step_back():
+    from tools import integ_step_post as P
+    tab = integ_table((0.1, 0.1, 0.1))
+    tab["v(p3)"][:] = 0.0            # MSB of frame 1 kept: no step-back to read
+    with pytest.raises(WaveError):
+        P.report(tab, VDD)
+
+
+def fake_ngspice(tmp_path, monkeypatch, stops_with_option, stops_without=False):
+    """An 'ngspice' on PATH that records each deck and stops ('Timestep too small', exit 1) as told."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "ngspice").write_text(f"""#!/bin/sh
+deck="$2"
+echo "$deck" >> "{tmp_path}/decks.txt"
+if grep -q xtrtol "$deck"; then stop={int(stops_with_option)}; else stop={int(stops_without)}; fi
+if [ "$stop" = 1 ]; then echo "doAnalyses: TRAN:  Timestep too small; time = 4.6e-05"; exit 1; fi
+echo "done"
+""")
+    (bin_dir / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:" + __import__("os").environ["PATH"])
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "body.inc").write_text("* body\n")
+    monkeypatch.setattr(adc_trim, "ROOT", str(tmp_path))
+    monkeypatch.setattr(adc_trim, "RUN", str(tmp_path / "run"))
+
+
+def test_run_deck_runs_again_with_trtol_1_after_a_stop(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, stops_with_option=True)
+    folder = adc_trim.run_deck("conv01", "t", ".param a = 1\n", "body.inc")
+    decks = (tmp_path / "decks.txt").read_text().split()
+    assert [pathlib.Path(d).name for d in decks] == ["run.sp", "run_trtol1.sp"]
+    assert "xtrtol" in (pathlib.Path(folder) / "run.sp").read_text()
+    assert "xtrtol" not in (pathlib.Path(folder) / "run_trtol1.sp").read_text()
+    assert "run again with trtol = 1" in capsys.readouterr().out
+
+
+def test_run_deck_once_when_it_completes(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, stops_with_option=False)
+    adc_trim.run_deck("conv01", "t", "", "body.inc")
+    assert len((tmp_path / "decks.txt").read_text().split()) == 1
+
+
+def test_run_deck_fails_when_trtol_1_stops_too(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, stops_with_option=True, stops_without=True)
+    with pytest.raises(SystemExit):
+        adc_trim.run_deck("conv01", "t", "", "body.inc")

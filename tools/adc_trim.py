@@ -1,6 +1,6 @@
 """Command bench adc_trim: midscale width at two trim codes, the trim code by a
 line through them, and a check at that code; in corner runs also the four DC
-codes at that code.
+codes at that code (one run of benches/adc_codes.inc, four frames).
 
 Each conversion is a separate ngspice run of the identical netlist (the
 signoff header and cells, benches/adc_conv.inc), so a mismatch sample keeps
@@ -11,20 +11,23 @@ is moved until a conversion gives 510 or 511 (midscale_width); a search that
 does not end there fails the bench (R7), except where inputs a fraction of an
 LSB apart gave 509 and 512: codes 510 and 511 are then missing at that trim
 code, and the pair of codes moves away from it (pick_codes). The first code is
-the nominal 8, the second 4 codes from it towards a width of 1. The later
-searches start from T512 as the earlier ones placed it (t512_from, start_for).
+the nominal 8, the second the code that the nominal slope of the width (SLOPE)
+puts nearest 1 LSB, so that the line most often picks a measured code and no
+check is needed. The later searches start from T512 as the earlier ones placed
+it (t512_from, start_for).
 
 Prints: w_cA_lsb and w_cB_lsb for the two codes, trim_best, trim_code,
 dnl_mid_untrimmed_lsb (at code 8, where codes 510 and 511 are there),
-dnl_mid_lsb and, in corner runs, code_N and err_lsb. Exits non-zero when a
-simulation fails or a record is missing.
+dnl_mid_lsb and, in corner runs, code_N, fit_offset_lsb, fit_gain_err_pct and
+err_lsb. Exits non-zero when a simulation fails or a record is missing.
 """
 import os
 import subprocess
 import sys
 
-from tools.adcmeas.codes import (LSB_V, code_centre_v, decode, fit_error, share_ratio,
-                                 strobe_values, trim_code, width_511)
+from tools import adc_dc_post
+from tools.adcmeas.codes import (LSB_V, code_centre_v, decode, share_ratio, strobe_values,
+                                 trim_code, width_511)
 from tools.adcmeas.wave import read_wrdata
 
 # stop time of the tran in benches/adc_conv.inc: a shorter record is a run that stopped
@@ -56,30 +59,52 @@ def inline(path):
     return "".join(out)
 
 
-def convert(vin, trim):
-    """One conversion; returns (code, the ten strobe values)."""
-    _count[0] += 1
-    name = f"conv{_count[0]:02d}"
+# ngspice sets trtol to 1 when XSPICE devices (the sequencer's d_cosim and bridges) are present; 7, its
+# default without them, took about 20% off a conversion at tt_27C_1v20 and moved its strobe values by about
+# 3.8 uV a slot against a run at reltol = 1e-5 (docs/failures.md). A run that stops with it ('Timestep too
+# small', seen 150 ns after phiF opens) is run again with trtol = 1, and the bench says so.
+FAST_OPTION = ".option xtrtol=7\n"
+
+
+def run_deck(name, title, params, body):
+    """Write and run one deck in its own folder: the signoff header and cells,
+    `params` (.param lines) and the inlined bench file `body`, with FAST_OPTION;
+    once more without it where that run stopped early. Returns the folder."""
     folder = os.path.join(RUN, name)
     os.makedirs(folder, exist_ok=True)
-    body = inline(os.path.join(ROOT, "benches", "adc_conv.inc"))
-    deck = os.path.join(folder, "conv.sp")
-    with open(deck, "w") as fh:
-        fh.write(f"adc_trim conversion {name}: vin {vin:.7f} V, trim code {trim}\n")
-        fh.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
-        fh.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
-        fh.write(f".param vin_v = {vin:.9f}\n.param mode_v = 0\n.param trim_code = {trim}\n")
-        fh.write(body)
-        fh.write("\n.end\n")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=1800)
-    if proc.returncode != 0:
-        sys.exit(f"adc_trim: ngspice failed in {folder} (exit {proc.returncode})")
-    with open(os.path.join(folder, "run.log")) as fh:
-        text = fh.read()
-    if "rror" in text and "Simulation interrupted" in text:
-        sys.exit(f"adc_trim: ngspice error in {folder}")
+    for option in (FAST_OPTION, ""):
+        deck = os.path.join(folder, "run.sp" if option else "run_trtol1.sp")
+        log_path = deck[:-3] + ".log"
+        with open(deck, "w") as fh:
+            fh.write(f"adc_trim {name}: {title}\n")
+            fh.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
+            fh.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
+            fh.write(params + option)
+            fh.write(inline(os.path.join(ROOT, "benches", body)))
+            fh.write("\n.end\n")
+        with open(log_path, "w") as log:
+            proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=1800)
+        with open(log_path) as fh:
+            text = fh.read()
+        if option and "Timestep too small" in text:
+            print(f"# {name}: stopped with xtrtol = 7 ('Timestep too small'); run again with trtol = 1",
+                  flush=True)
+            continue
+        if proc.returncode != 0:
+            sys.exit(f"adc_trim: ngspice failed in {folder} (exit {proc.returncode})")
+        if "rror" in text and ("Simulation interrupted" in text or "aborted" in text):
+            sys.exit(f"adc_trim: ngspice error in {folder}")
+        return folder
+
+
+def convert(vin, trim):
+    """One conversion (benches/adc_conv.inc); returns (code, the ten strobe values)."""
+    _count[0] += 1
+    name = f"conv{_count[0]:02d}"
+    folder = run_deck(name, f"vin {vin:.7f} V, trim code {trim}",
+                      f".param vin_v = {vin:.9f}\n.param mode_v = 0\n.param trim_code = {trim}\n",
+                      "adc_conv.inc")
     table = read_wrdata(os.path.join(folder, "conv.txt"), need=NEED, until=T_STOP)
     _, codes = decode(table, VDD)
     if len(codes) != 1:
@@ -89,6 +114,14 @@ def convert(vin, trim):
     RATIOS.setdefault(trim, []).append(ratio)
     print(f"# {name}: trim {trim} vin {vin:.7f} V code {codes[0]} C1/C2 {ratio:.6f}", flush=True)
     return codes[0], strobes
+
+
+def dc_codes(trim):
+    """The four DC codes of benches/adc_codes.inc at a trim code (four frames, one run)."""
+    _count[0] += 4
+    folder = run_deck("codes", f"four DC codes at trim code {trim}",
+                      f".param trim_code = {trim}\n.csparam seq_uw = 20\n", "adc_codes.inc")
+    return adc_dc_post.read_codes(folder, VDD, name="adc_trim")
 
 
 def midscale_width(trim, conv=None, tries=6, start=None):
@@ -155,7 +188,22 @@ class MissingCodes(SearchError):
 
 # two codes inside a gap this narrow: code 511 is at most this less 1 LSB (code 510) wide
 MISSING_GAP_LSB = 0.5
-STEP = 4                        # codes between the two of the line (0.4 % of C1)
+STEP = 4                        # codes down from a first code with 510 and 511 missing (0.4 % of C1)
+# nominal change of the width of code 511 a trim code (architecture.md, Budgets, Trim: 0.507 LSB
+# per 0.1 % of C1/C2); a higher code raises C1/C2 and narrows code 511
+SLOPE = -0.5
+
+
+def second_code(a, w_a, lo=0, hi=15):
+    """The second code of the line: the one that SLOPE puts nearest a width of
+    1 LSB from (a, w_a), and one code from a where that is a itself."""
+    b = a + int(round((1.0 - w_a) / SLOPE))
+    if b == a:
+        b = a + (1 if w_a > 1.0 else -1)
+    b = min(hi, max(lo, b))
+    if b == a:                      # a at an end of the range
+        b = a - 1 if a == hi else a + 1
+    return b
 
 
 def pick_codes(width_at, first=CODE_A, step=STEP, lo=0, hi=15):
@@ -166,9 +214,9 @@ def pick_codes(width_at, first=CODE_A, step=STEP, lo=0, hi=15):
     the nominal centre). A higher code raises C1/C2 and narrows code 511. The
     first code is the nominal one; where its codes 510 and 511 are missing,
     code 511 is too narrow, and the first code moves `step` down until a width
-    is read. The second lies `step` from the first towards a width of 1; where
-    its codes are missing (or were), it moves halfway back towards the first.
-    A search that fails otherwise, or no code left, fails the bench (R7).
+    is read. The second is second_code's; where its codes are missing (or
+    were), it moves halfway back towards the first. A search that fails
+    otherwise, or no code left, fails the bench (R7).
     """
     missing = []
     a, start = first, None
@@ -182,14 +230,14 @@ def pick_codes(width_at, first=CODE_A, step=STEP, lo=0, hi=15):
                 raise
             # step codes down widen code 511 by about 2 LSB: near 1 expected
             a, start = a - step, start_for(err.t512, 1.0)
-    b = min(hi, max(lo, a + step if w_a > 1.0 else a - step))
+    b = second_code(a, w_a, lo, hi)
     while True:
         if b == a:
             raise SearchError(f"adc_trim: no second trim code beside {a} (codes missing at {missing})")
         if b not in missing:
             try:
-                # the second code expected narrower than 1 (0.5) or wider (1.5)
-                w_b, t_b = width_at(b, start_for(t_a, 0.5 if b > a else 1.5))
+                # the width that SLOPE expects there (at least 0: the window of 510 and 511)
+                w_b, t_b = width_at(b, start_for(t_a, max(0.0, w_a + SLOPE * (b - a))))
                 break
             except MissingCodes:
                 missing.append(b)
@@ -228,11 +276,7 @@ def main():
         print(f"# dnl_mid_untrimmed_lsb: not printed, codes 510 and 511 missing at trim code {CODE_A}")
     print(f"dnl_mid_lsb = {abs(w_t - 1.0):.4f}")
     if not SAMPLE:
-        codes = [convert(float(code_centre_v(c)), code)[0] for c in DC_CODES]
-        for ideal, got in zip(DC_CODES, codes):
-            print(f"code_{ideal} = {got}")
-        err, _, _ = fit_error(DC_CODES, codes)
-        print(f"err_lsb = {err:.4f}")
+        adc_dc_post.report(dc_codes(code))
     for trim, r in sorted(RATIOS.items()):
         spread = (max(r) - min(r)) / min(r) * 1e6
         print(f"# C1/C2 at trim code {trim}: {', '.join(f'{x:.6f}' for x in r)}")

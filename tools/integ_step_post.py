@@ -7,10 +7,11 @@ from tools.adcmeas.cycle import GUARD_S, H_S, step_error
 from tools.adcmeas.wave import WaveError, read_wrdata, rising_edges
 
 # stop time of the tran in benches/integ_step.sp: a shorter record is a run that stopped
-T_STOP = 84e-6
+T_STOP = 42e-6
 
 SETTLE_S = 200e-9
-FRAMES = [(12.25e-6, 76.25e-6), (76.25e-6, 84e-6)]
+# frame 0 up to the second reset (22.75 us), frame 1 from the end of its clearing cycles
+FRAMES = [(12.25e-6, 22.75e-6), (34.25e-6, 42e-6)]
 
 
 def main():
@@ -18,6 +19,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     tab = read_wrdata(os.path.join(run, "step.txt"), need=["v(pm)", "v(p3)", "v(xcore.vop)"],
                       until=T_STOP)
+    report(tab, vdd)
+
+
+def report(tab, vdd):
+    """Print each step's error and err_mv, the worst, from a table of pm, p3 and VOP."""
     t, vop = tab["time"], tab["v(xcore.vop)"]
     pm = rising_edges(t, tab["v(pm)"], 0.5 * vdd)
     p3 = rising_edges(t, tab["v(p3)"], 0.5 * vdd)

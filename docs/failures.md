@@ -71,6 +71,41 @@ Figures are from schematic simulations (no layout yet); each names its bench and
   off): ... (exit 0)" and exit 1 after 4139 s, although signoff had exited 0 with every failure on the pending list.
   Cause: `.ci/run` matched the verdict line against the bare words "SIGNOFF PASS" and "SIGNOFF OPEN", and the line
   goes on after them ("SIGNOFF OPEN adc (not signed off): ..."). Fix: the patterns take the words as the line's start.
+- **The sign-off cost about 280 CPU-minutes (review R14).** Symptom: a 2-core machine could not finish CI in its
+  120 minutes. Cause: about 150 conversions of 120 to 180 s each (adc_trim's searches, adc_osr's sixteen frames in
+  one transient), and comparator benches that stepped at 0.2 ns through their idle time. Measured on one conversion
+  at tt_27C_1v20 (scratch copies of an adc_trim deck, two runs at a time on this machine): 161 s as committed, 127 s
+  with `xtrtol = 7`, 104 s with that and 40 fewer MOS in the switches (a cut that failed, see Switches), 107 s with a
+  10 ns step cap (not taken: the 5 ns cap is what cured the stops above). Fixes: `xtrtol = 7` in adc_trim's
+  conversions (see below), 21 fewer MOS in the switches, adc_trim's second
+  code placed by the nominal slope so that the line most often picks a measured code, its four DC codes in one
+  run of four frames (benches/adc_codes.inc, shared with adc_dc), osr_carry (three frames) in CI in place of adc_osr
+  (sixteen, now `make adc_osr`), integ_step's second frame started by a reset in mid-conversion (42 us, was 84 us),
+  and the comparator benches' 0.2 ns cap only in windows after each strobe (benches/cmp_steps.inc). The figures of
+  the clean run are in the README.
+- **The first conversion after reset took a different charge off CF (found by osr_carry).** Symptom: osr_carry's
+  ratio of R18, (V3 - V2)/(V2 - V1) of VOP - VREFM at the MSB strobes of three frames at code 1023, read 1.055,
+  1.118, 1.055 and 0.984 at tt_27C_1v20, ss_m40C_1v08, ss_85C_1v08 and ff_85C_1v32 for a carried fraction of 0.9997
+  read from the residues: frame 1 took +299, +673, +334 and -37 uV more off CF than frame 2, its bit weights all
+  0.094% larger at tt (the error halves from slot to slot). Cause: frame 1 closed phi2 for the first time since
+  power-up; phi2's dummies recharge their bootstraps only while phi2 is closed, so at that first share they turned
+  off from an unlifted gate (xsw.e_2 at 1.12 V against 1.37 V later, tt_27C_1v20), and the share sat about 170 uV
+  high. Every whole-ADC bench reads frame 1: adc_trim's widths and share ratios, bit_cycle's slot 2. Fix: the first
+  of the 20 clearing cycles closes phi2 for one half with A held at VREFN (phi1 open), then one half with neither
+  (rtl/sar_seq.sv). At tt_27C_1v20 D1 - D2 is then -39.6 uV (R18's ratio 0.9929, the residues' 0.9998);
+  bit_cycle's slot 2 -2.9 uV against -6.5 uV, keep / step 16.6 / 5.8 uV against 19.4 / 6.5 uV; adc_trim's C1/C2 at
+  code 8 0.99698 against 0.99948 and the width of code 511 there 2.389 LSB against 2.075. osr_carry judges the
+  fraction from the residues, (V3 - V2)/(R2 - R1) with Rn at the end of frame n, which assumes nothing of frame 1,
+  and prints R18's ratio beside it.
+- **xtrtol moves the strobe values.** Seen on one conversion at tt_27C_1v20 (strobe values, last slot): against a
+  run at reltol = 1e-5, trtol = 1 (the default with XSPICE devices) read 11 uV low, xtrtol = 3 22 uV and xtrtol = 7
+  34 uV: about 1.2, 2.4 and 3.8 uV a slot. The width of code 511 read 2.104 (reltol 1e-5), 2.085 (trtol 1) and
+  2.045 LSB (xtrtol 7). It also brought back the stops of the phiF trail: two three-frame runs of osr_carry at
+  tt_27C_1v20 (scratch copies, MODE = 1, the switches of this cut) stopped with 'Timestep too small ... cause
+  unrecorded' at 45.9 and 93.9 us, each about 147 ns after phiF opened in a kept slot, where the inverter after the
+  trail's delay RC switches; the same runs with trtol = 1 completed. Fix: xtrtol = 7 only in adc_trim's
+  conversions, which run again with trtol = 1 where one stops (tools/adc_trim.py, run_deck, tested with a stand-in
+  ngspice); every deck that signoff runs itself keeps trtol = 1.
 
 ## Switches: design failures
 
@@ -157,6 +192,19 @@ Figures are from schematic simulations (no layout yet); each names its bench and
   ff_85C_1v32 (1.409 V) but not the crossing. Fix: a 1 ns maximum step; then the four locked corners read 1.411
   (tt), 1.488 (ss_m40C_1v08), 1.451 (ss_85C_1v08) and 1.408 V (ff_85C_1v32), and all four crossings complete
   (docs/crossings.md; ss_m40C_1v08_pbcs 1.271 V). A corner takes about 6 to 7 minutes, not 2 to 3.
+
+- **Bootstrap p node cut from every switch: charge balance lost.** To cut the conversion's MOS (R14), MT's gate
+  (the bootstrap PMOS from Y to the lifted gate) was taken from the driver's b_s in every lifted switch but phi4,
+  and each dummy's from d_s, dropping the three-MOS p node (MPL, MPS, MPH) and the unused d_s inverters: 40 MOS.
+  A conversion ran 18% faster (104 s against 127 s), but bit_cycle at tt_27C_1v20 read keep 47.3 uV and step
+  29.6 uV against 23.2 and 4.5 uV as committed, and switch_stress 1.544 V at tt (phiF's MT against b_s at 0 V).
+  Cause: the dummies then closed one inverter later than their switches opened (d_s falls after b_s rises), and
+  their charge balance had been set with the old timing; the new MT gate also sees the lifted level against 0 V.
+  Tried (bit_cycle at tt_27C_1v20, scratch copies): MT from b_s in the seven switches with their dummies' p node
+  kept, 25 MOS: 36.3 / 14.8 uV; MPL and EPL dropped everywhere (p held by MPS alone while on), 13 MOS: 18.8 / 6.5
+  uV; that and MT from b_s in phiM and phi1 only (no dummies), 21 MOS: 19.4 / 6.5 uV. Fix: the last (analog/
+  switches.spice, 172 MOS in the block, 227 in the converter); bit_cycle keep / step at ss_m40C_1v08 16.6 / 15.6,
+  ss_85C_1v08 45.1 / 2.4, ff_85C_1v32 67.6 / 42.8 uV, against 20.4 / 7.6, 47.5 / 6.1, 66.5 / 46.9 before.
 
 ## DAC and trim: design failures
 
@@ -271,3 +319,9 @@ Figures are from schematic simulations (no layout yet); each names its bench and
   50 uV of the sample's threshold (sample 6: -5.03 mV after a +300 mV decision). Cause: a near-metastable decision
   with a 1 ns step; a 20 fF route load on CLK and 10 fF on the internal clock did not cure it. Fix: a time step of at
   most 0.2 ns in each trial (the same trial also completed with a 0.1 ns step, or with trapezoidal integration).
+- **Comparator benches stepped at 0.2 ns through their idle time.** cmp_offset took 96 s a run (twelve runs in the
+  sign-off) and cmp_delay 66 s at tt_27C_1v20. Fix: a bench source whose PWL corners cap the step at 0.2 ns for 60
+  ns after each deciding strobe (benches/cmp_steps.inc, generated), and 1 ns elsewhere: cmp_offset 50 s with the
+  same figures at tt_27C_1v20, cmp_delay 18 s, delay_ns 21.88 against 21.80, power_uw 1.434 against 1.446. A 2 ns
+  cap outside the windows stopped cmp_delay at its third strobe ('Timestep too small', 13.8 us), with or without
+  the windows.
