@@ -1,30 +1,16 @@
-* switches: the eight switches of the two-capacitor DAC, each with its inverter drivers; NMOS gates lifted by a bootstrap cap.
-* Ports: VIN (0.25..0.85 V) VREFM (0.55) VREFN (0.25) A B C1T VG F VOP (nodes 0..VDD); P1 P2 P3 P4 P6 PM PR PF logic phases
-*   (VDD closes); VDD 1.08..1.32 V, VSS 0. phi4 VIN-A, phiM VREFM-A, phi3 VREFN-A (plain), phi2 C1T-A, phi1 C1T-VREFM,
-*   phi6 B-VG, phiF F-VOP, phiR VOP-VG. Budget: Ron at ss_m40C_1v08 phiM phi2 phi6 phiF <= 400, phiR <= 2k, phi3 <= 10k,
-*   phi1 phi4 <= 20k ohm; every gate-to-terminal voltage <= 1.65 V. Junction areas come from the kit's pre-layout formulas (ng=1).
+* switches: the eight switches of the DAC with their drivers (phi4 VIN-A, phiM VREFM-A, phi3 VREFN-A, phi2 C1T-A,
+* phi1 C1T-VREFM, phi6 B-VG, phiF F-VOP, phiR VOP-VG); P1..PF close at VDD (1.08..1.32 V); signal nodes 0.25..0.85 V.
+* Budget: Ron at ss_m40C_1v08 phiM phi2 phi6 phiF <= 400, phiR <= 2k, phi3 <= 10k, phi1 phi4 <= 20k ohm; gate to
+* source or drain <= 1.65 V. Junction areas from the kit's pre-layout formulas (ng=1); history in docs/failures.md.
 *
-* Lifted gate (one bootstrap per switch, recharged in every off phase): off, MC charges Y to VDD and MXL holds X at VSS;
-* on, MT joins Y to the gate G and MXS joins X to the lift source LS, so G = LS + k*VDD with k = Cb/(Cb + gate load).
-* MT's gate p follows X while the switch is on (MPS, gate d_s: Vsg = k*VDD) and sits at VDD while it is off (MPH).
-* phiM and phi1, which have no dummy, take b_s (not Ps) as MT's gate instead, and no d_s: MT's Vsg is then
-* Y = VREFM + k*VDD, the lifted gate's own level against a terminal at 0 V; the switches with dummies keep p,
-* whose timing (d_s) their dummies' charge balance was set with (docs/failures.md, switches).
-* LS is VREFM for every lifted switch except phi4, where LS is node A (the A side of the switch): A starts at VREFN and
-* rises towards VIN, so G - A = k*VDD and G - VIN < k*VDD (the VIN = 0.85 V, A = 0.25 V case never sees VIN + VDD).
-* VOP can sit at either rail when phiR or phiF closes (the op-amp is open for one h before): with LS = VREFM the worst
-* gate-to-terminal is VREFM + k*VDD - 0 V. k, from G read in a short transient of this block alone (not a committed bench):
-* 0.73 at ss_m40C (cmim 1.1x), 0.67 at ff_85C, so
-* the lifted gates reach 1.51 V at ss_m40C with VDD = 1.32 V and 1.44 V at ff_85C_1v32: under 1.65 V against a terminal at 0 V.
-* switch_stress at that crossing reads 1.607 V: the gate of phiF's dummy against F, in the instance whose VOP the bench
-* pulls to 0.02 V while the op-amp is open; with the 1u trail and its 150 ns delay it read 1.478 V.
-* Tracking VOP would put the gate at VOP + k*VDD, about 2.3 V with VOP at 1.32 V, 2.0 V across to F at 0.25 V: so phiF is
-* lifted from VREFM too.
-* MGC (gate at VDD) cascodes the gate pull-down so that no drain-source sees more than G - (VDD - Vt).
-* Drivers: b_s = not Ps drives the PMOS gate and the pull-downs; d_s = Ps buffered starts the bootstrap.
-* Dummies (half W, NMOS of phiR's and of the trail's a little less, S = D on the node, opposite phase, NMOS gate lifted by
-* its own bootstrap on the opposite phase): phi6 on B,
-* phiF on F, phiR on VG, phi2 on C1T and A. phi6's VG side needs none: VG is driven in unity gain when phi6 opens.
+* Lifted gate: off, MC charges Cb's top Y to VDD and MXL holds its bottom X at VSS; on, MT joins Y to the gate G and
+* MXS joins X to LS, so G = LS + k*VDD, k = Cb/(Cb + gate load) = 0.73 at ss_m40C, 0.67 at ff_85C. LS is VREFM (VOP
+* may sit at a rail when phiF or phiR closes, so tracking it would pass 2 V), node A for phi4 (G - A = k*VDD).
+* MT's gate p follows X while on (MPS) and sits at VDD while off (MPH); phiM and phi1, which have no dummy, take b_s
+* instead (MT's Vsg then Y, the lifted level against 0 V). MGC cascodes the pull-down MGD.
+* Drivers: b_s = not Ps (PMOS gate, pull-downs), d_s = Ps buffered (starts the bootstrap, the dummy's off phase).
+* Dummies: half W (phiR's and the trail's NMOS a little less), S = D on the node, gate lifted on the opposite phase:
+* phi6 on B, phiF on F, phiR on VG, phi2 on C1T and A (phi6's VG side is driven in unity gain when phi6 opens).
 .subckt switches VIN VREFM VREFN A B C1T VG F VOP P1 P2 P3 P4 P6 PM PR PF VDD VSS
 *
 * ---- phi4: VIN-A, Ron <= 20 kohm (sampling, 11 h = 2.75 us into 10 pF: 13.7 tau at 20 kohm); lifted from A ----------

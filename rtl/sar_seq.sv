@@ -1,21 +1,4 @@
-// sar_seq: conversion sequencer of the laith-residue SAR ADC.
-//
-// One conversion is a frame of 128 cycles of CLK (2 MHz, 64 us): a sampling
-// slot of 8 cycles (16 half-cycles h) and ten bit slots of 12 cycles (24 h).
-// Phases change on both clock edges (h = 250 ns); each phase output is the
-// XOR of a rising-edge and a falling-edge register, so that it changes on
-// either edge without a glitch (only one of the two registers moves at a
-// time). Slot table: architecture.md, "Sequence".
-//
-// Ports: CLK, RST_N (asynchronous assert, synchronous release), MODE
-// (0 Nyquist, 1 noise-shaped; sampled at cycle 0), CMP (comparator decision,
-// 1 when VOP > VREFM), phase outputs P1..PF (1 closes the switch), STROBE
-// (comparator clock), DOUT[9:0] and a one-cycle EOC, registered at cycle 127.
-//
-// Overload: no automatic reset of CF on end codes. In MODE = 1 CF carries
-// the offset of the loop; a reset on a run of end codes would put it back
-// into the codes of valid inputs near the range ends. CF is cleared only by
-// RST_N and on entering MODE = 1 (and in every sampling slot of MODE = 0).
+// sar_seq: the conversion sequencer: 128-cycle frames of the slot table (architecture.md, "Sequence"), phases changing on both clock edges, reset, both modes, DOUT and EOC at cycle 127.
 `timescale 1ns / 1ps
 
 module sar_seq (
@@ -36,7 +19,9 @@ module sar_seq (
     output logic       EOC
 );
 
-  // Phase vector order: {STROBE, PF, PR, PM, P6, P4, P3, P2, P1}
+  // Phase vector order: {STROBE, PF, PR, PM, P6, P4, P3, P2, P1}. Each phase is
+  // the XOR of a rising-edge and a falling-edge register (ph_pos, ph_neg), so
+  // it changes on either edge without a glitch.
   localparam int NPH = 9;
   localparam int RST_CYCLES = 20;   // C2 and CF cleared, bias started
 
@@ -122,7 +107,11 @@ module sar_seq (
   logic           dec_pos;
   logic           mode_next, cfr_next;
   always_comb begin
-    // cycle 0 of a frame samples MODE; entering MODE = 1 clears CF once
+    // cycle 0 of a frame samples MODE; entering MODE = 1 clears CF once. No
+    // reset of CF on a run of end codes: in MODE = 1 CF carries the loop's
+    // offset, and such a reset would put it back into valid codes near the
+    // ends (review S2). CF is cleared by RST_N, on entering MODE = 1 and in
+    // every sampling slot of MODE = 0.
     mode_next = mode_q;
     cfr_next  = cf_reset;
     if (state == S_RUN && last_in_slot && slot == 4'd10) begin

@@ -238,13 +238,14 @@ def test_step_error():
         Y.step_error(t, v, 0.0, 200e-9, 100e-9)
 
 
-def sar_strobes(x_lsb, slot_err_lsb):
+def sar_strobes(x_lsb, slot_err_lsb, scale=1.0):
     """Comparator inputs (in LSB) of an ideal serial-DAC conversion in which
-    every slot adds slot_err_lsb to VOP after its strobe, whatever the decision.
+    every slot adds slot_err_lsb to VOP after its strobe, whatever the decision,
+    and bits 2 to 10 weigh `scale` times their ideal (a C1/C2 error).
     x_lsb is VIN - VREFM. Returns (code, strobes in LSB)."""
     r, code, s = x_lsb, 0, []
     for k in range(10):
-        v = r if k == 0 else r - 512 / 2 ** k
+        v = r if k == 0 else r - scale * 512 / 2 ** k
         s.append(v)
         bit = v >= 0
         code = (code << 1) | bit
@@ -273,7 +274,7 @@ def test_width_sees_errors_equal_in_every_slot():
 from tools import adc_trim
 
 
-def model_conv(offset_v, slot_err_v=0.0, calls=None):
+def model_conv(offset_v, slot_err_v=0.0, calls=None, scale=1.0):
     """A conversion of the charge-level model with a comparator offset: the
     comparator decides against VREFM + offset, the strobes are read against
     VREFM."""
@@ -281,7 +282,7 @@ def model_conv(offset_v, slot_err_v=0.0, calls=None):
         if calls is not None:
             calls.append(vin)
         x = (vin - 0.55 - offset_v) / C.LSB_V
-        code, s = sar_strobes(x, slot_err_v / C.LSB_V)
+        code, s = sar_strobes(x, slot_err_v / C.LSB_V, scale)
         return code, (s * C.LSB_V) + offset_v
     return conv
 
@@ -362,27 +363,27 @@ def test_search_without_a_bracket_fails_plainly():
 
 
 def width_conv(width_of, calls, offset_v=1.3e-3):
-    """model_conv whose code 511 is width_of(trim) LSB wide (an error of
-    (w - 1)/9 LSB in each of the nine slots after the MSB). Down to about
-    -1.1 LSB the search still meets code 510 and reads the width; from -1.5
-    LSB codes 510 and 511 are missing."""
+    """model_conv whose code 511 is width_of(trim) LSB wide, as a C1/C2 error
+    gives it: bits 2 to 10 weigh 1 - (w - 1)/511 of their ideal. Down to
+    about -1 LSB the search still meets code 510 and reads the width; below
+    that codes 510 and 511 are missing."""
     def conv(vin, trim):
         calls.append((vin, trim))
-        return model_conv(offset_v, (width_of(trim) - 1.0) / 9 * C.LSB_V)(vin, trim)
+        return model_conv(offset_v, scale=1.0 - (width_of(trim) - 1.0) / 511)(vin, trim)
     return conv
 
 
 @pytest.mark.parametrize("width_of, pair, missing, code", [
     (lambda t: 1 + 0.45 * (10 - t), (8, 10), [], 10),        # typical: 1.9 LSB at 8, the second code is the best
     (lambda t: 1 + 0.9 * (9 - t), (8, 10), [], 9),           # steeper than SLOPE: the line picks 9
-    (lambda t: 1 + 0.7 * (3.6 - t), (4, 3), [8], 4),         # missing at 8, 4 still narrow
-    (lambda t: 1 + 0.9 * (5 - t), (4, 6), [8], 5),           # missing at 8, 4 wide
+    (lambda t: 1 + 0.7 * (3.6 - t), (2, 4), [8], 4),         # missing at 8 (-2.1 LSB): straight to the estimate's code
+    (lambda t: 1 + 0.9 * (5 - t), (3, 7), [8], 5),           # missing at 8 (-1.7 LSB), 3 wide
     (lambda t: 1 + 1.6 * (9 - t), (8, 9), [11], 9),          # the code SLOPE picks (11) has no 511: halfway back
 ])
 def test_pick_codes(width_of, pair, missing, code):
     calls = []
     conv = width_conv(width_of, calls)
-    got, miss = adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
+    got, miss, _ = adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
     (a, w_a, _), (b, w_b, _) = got
     assert (a, b) == pair and miss == missing
     assert w_a == pytest.approx(width_of(a), abs=1e-6)
@@ -420,7 +421,7 @@ def test_pick_codes_needs_no_check_where_the_slope_is_nominal():
     # the line's choice, so only the searches of 8 and 10 are run
     calls = []
     conv = width_conv(lambda t: 1 + 0.5 * (10.2 - t), calls)
-    got, _ = adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
+    got, _, _ = adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
     (a, w_a, _), (b, w_b, _) = got
     assert (a, b) == (8, 10)
     assert C.trim_code(a, w_a, b, w_b)[0] == 10
@@ -433,7 +434,7 @@ def test_pick_codes_fails_when_no_code_has_511():
     conv = width_conv(lambda t: -2.0, calls)
     with pytest.raises(adc_trim.MissingCodes):
         adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
-    assert sorted({t for _, t in calls}) == [0, 4, 8]
+    assert sorted({t for _, t in calls}) == [0, 2, 8]
 
 
 def test_inline_expands_root_includes(tmp_path, monkeypatch):
@@ -524,15 +525,107 @@ def test_integ_step_needs_the_step_back():
         P.report(tab, VDD)
 
 
-def fake_ngspice(tmp_path, monkeypatch, stops_with_option, stops_without=False):
-    """An 'ngspice' on PATH that records each deck and stops ('Timestep too small', exit 1) as told."""
+
+@pytest.mark.parametrize("x_lsb", [-0.5, -1.3, -1.6, -3.2, -6.4, -20.0, -100.0])
+def test_width_estimate_from_any_code_below_512(x_lsb):
+    # no slot charge: the estimate reads the exact width from any code 384..511
+    code, s = sar_strobes(x_lsb, 0.0)
+    assert 384 <= code <= 511
+    assert C.width_511_estimate(code, s * C.LSB_V) == pytest.approx(1.0, abs=1e-9)
+    # charge d after every strobe: exact on 510 and 511, off by at most d for
+    # each bit stepped back (their charge it cannot tell from a kept bit's)
+    d = 30e-6 / C.LSB_V
+    code, s = sar_strobes(x_lsb, d)
+    stepped = sum(1 for k in range(1, 10) if not (code >> (9 - k)) & 1)
+    est = C.width_511_estimate(code, s * C.LSB_V)
+    if code in (510, 511):
+        assert est == pytest.approx(C.width_511(code, s * C.LSB_V), abs=1e-9)
+    assert abs(est - (1 + 9 * d)) <= stepped * d + 1e-9
+
+
+@pytest.mark.parametrize("scale, width", [(0.995, 3.555), (1.005, -1.555)])
+def test_width_estimate_sees_wide_and_missing_code_511(scale, width):
+    # bit weights 0.5 % short widen code 511 to 512 - 0.995 * 511 LSB; 0.5 %
+    # long leave it -1.555 LSB (510 and 511 missing); a conversion near 505
+    # shows either
+    code, s = sar_strobes(-5.5, 0.0, scale)
+    assert 384 <= code < 510
+    assert C.width_511_estimate(code, s * C.LSB_V) == pytest.approx(width, abs=1e-3)
+
+
+def test_width_estimate_needs_msb_0_and_bit_2():
+    s = np.zeros(10)
+    for code in (512, 383, 700):
+        with pytest.raises(ValueError):
+            C.width_511_estimate(code, s)
+    with pytest.raises(ValueError):
+        C.width_511_estimate(505, np.zeros(9))
+
+
+@pytest.mark.parametrize("offset_mv", [-5.0, 0.0, 2.0])
+def test_t512_estimate_within_a_code(offset_mv):
+    conv = model_conv(offset_mv * 1e-3)
+    for vin in (0.5462, 0.5489, 0.5512):
+        code, s = conv(vin, 8)
+        if code >= 512 or code == 0:
+            continue
+        t = C.t512_estimate(code, s, vin)
+        assert abs(t - (0.55 + offset_mv * 1e-3)) < 1.0 * C.LSB_V
+    with pytest.raises(ValueError):
+        C.t512_estimate(512, np.zeros(10), 0.55)
+
+
+def test_missing_codes_found_from_the_first_conversion():
+    # code 511 -2.3 LSB wide: one conversion below 510 is enough to say so, and
+    # the next code is the one that SLOPE puts near 1 LSB
+    calls = []
+    conv = width_conv(lambda t: 1 + 0.5 * (1.4 - t), calls)
+    with pytest.raises(adc_trim.MissingCodes) as err:
+        adc_trim.midscale_width(8, conv)
+    assert len(calls) == 1
+    assert err.value.width == pytest.approx(-2.3, abs=1e-6)
+    calls.clear()
+    got, miss, _ = adc_trim.pick_codes(lambda c, start: adc_trim.midscale_width(c, conv, start=start))
+    assert miss == [8] and got[0][0] == 1
+
+
+def test_first_width_from_one_conversion_below_510():
+    # comparator 5 mV high: the nominal input gives about 502; the first code's
+    # width (1.9 LSB) comes from that conversion's strobes, not from a search
+    calls = []
+    conv = width_conv(lambda t: 1 + 0.45 * (10 - t), calls, offset_v=5e-3)
+    w, t512, exact = adc_trim.first_width(8, conv)
+    assert len(calls) == 1 and not exact
+    assert w == pytest.approx(1.9, abs=1e-3)
+    assert abs(t512 - 0.555) < C.LSB_V
+    calls.clear()
+    got, miss, exact = adc_trim.pick_codes(
+        lambda c, start: adc_trim.midscale_width(c, conv, start=start),
+        first_at=lambda c, start: adc_trim.first_width(c, conv, start=start))
+    (a, w_a, _), (b, w_b, _) = got
+    assert (a, b) == (8, 10) and not exact and miss == []
+    assert w_b == pytest.approx(1.0, abs=1e-6)
+    assert sum(1 for _, t in calls if t == 8) == 1
+
+
+def test_first_width_searches_above_511():
+    # comparator 10 mV low: the nominal input gives about 528 (MSB 1, no
+    # estimate); the search lands on 510 or 511 and the width is exact
+    calls = []
+    conv = width_conv(lambda t: 1 + 0.45 * (10 - t), calls, offset_v=-10e-3)
+    w, _, exact = adc_trim.first_width(8, conv)
+    assert exact and w == pytest.approx(1.9, abs=1e-6)
+    assert calls[0][0] == pytest.approx(float(C.code_centre_v(511)))
+    assert len(calls) >= 2
+
+
+def stand_in_ngspice(tmp_path, monkeypatch, fails):
+    """An 'ngspice' on PATH that records each deck and fails (exit 1) as told."""
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     (bin_dir / "ngspice").write_text(f"""#!/bin/sh
-deck="$2"
-echo "$deck" >> "{tmp_path}/decks.txt"
-if grep -q xtrtol "$deck"; then stop={int(stops_with_option)}; else stop={int(stops_without)}; fi
-if [ "$stop" = 1 ]; then echo "doAnalyses: TRAN:  Timestep too small; time = 4.6e-05"; exit 1; fi
+echo "$2" >> "{tmp_path}/decks.txt"
+if [ {int(fails)} = 1 ]; then echo "doAnalyses: TRAN:  Timestep too small"; exit 1; fi
 echo "done"
 """)
     (bin_dir / "ngspice").chmod(0o755)
@@ -545,23 +638,16 @@ echo "done"
     monkeypatch.setattr(adc_trim, "RUN", str(tmp_path / "run"))
 
 
-def test_run_deck_runs_again_with_trtol_1_after_a_stop(tmp_path, monkeypatch, capsys):
-    fake_ngspice(tmp_path, monkeypatch, stops_with_option=True)
+def test_run_deck_writes_header_params_and_body(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch, fails=False)
     folder = adc_trim.run_deck("conv01", "t", ".param a = 1\n", "body.inc")
-    decks = (tmp_path / "decks.txt").read_text().split()
-    assert [pathlib.Path(d).name for d in decks] == ["run.sp", "run_trtol1.sp"]
-    assert "xtrtol" in (pathlib.Path(folder) / "run.sp").read_text()
-    assert "xtrtol" not in (pathlib.Path(folder) / "run_trtol1.sp").read_text()
-    assert "run again with trtol = 1" in capsys.readouterr().out
-
-
-def test_run_deck_once_when_it_completes(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, stops_with_option=False)
-    adc_trim.run_deck("conv01", "t", "", "body.inc")
+    deck = (pathlib.Path(folder) / "run.sp").read_text()
+    assert ".include " + str(tmp_path / "h.spice") in deck and ".param a = 1" in deck
+    assert "* body" in deck and deck.rstrip().endswith(".end")
     assert len((tmp_path / "decks.txt").read_text().split()) == 1
 
 
-def test_run_deck_fails_when_trtol_1_stops_too(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, stops_with_option=True, stops_without=True)
+def test_run_deck_fails_when_ngspice_fails(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch, fails=True)
     with pytest.raises(SystemExit):
         adc_trim.run_deck("conv01", "t", "", "body.inc")

@@ -27,7 +27,7 @@ import sys
 
 from tools import adc_dc_post
 from tools.adcmeas.codes import (LSB_V, code_centre_v, decode, share_ratio, strobe_values,
-                                 trim_code, width_511)
+                                 t512_estimate, trim_code, width_511, width_511_estimate)
 from tools.adcmeas.wave import read_wrdata
 
 # stop time of the tran in benches/adc_conv.inc: a shorter record is a run that stopped
@@ -59,43 +59,29 @@ def inline(path):
     return "".join(out)
 
 
-# ngspice sets trtol to 1 when XSPICE devices (the sequencer's d_cosim and bridges) are present; 7, its
-# default without them, took about 20% off a conversion at tt_27C_1v20 and moved its strobe values by about
-# 3.8 uV a slot against a run at reltol = 1e-5 (docs/failures.md). A run that stops with it ('Timestep too
-# small', seen 150 ns after phiF opens) is run again with trtol = 1, and the bench says so.
-FAST_OPTION = ".option xtrtol=7\n"
-
-
 def run_deck(name, title, params, body):
     """Write and run one deck in its own folder: the signoff header and cells,
-    `params` (.param lines) and the inlined bench file `body`, with FAST_OPTION;
-    once more without it where that run stopped early. Returns the folder."""
+    `params` (.param lines) and the inlined bench file `body`. Returns the folder."""
     folder = os.path.join(RUN, name)
     os.makedirs(folder, exist_ok=True)
-    for option in (FAST_OPTION, ""):
-        deck = os.path.join(folder, "run.sp" if option else "run_trtol1.sp")
-        log_path = deck[:-3] + ".log"
-        with open(deck, "w") as fh:
-            fh.write(f"adc_trim {name}: {title}\n")
-            fh.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
-            fh.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
-            fh.write(params + option)
-            fh.write(inline(os.path.join(ROOT, "benches", body)))
-            fh.write("\n.end\n")
-        with open(log_path, "w") as log:
-            proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=1800)
-        with open(log_path) as fh:
-            text = fh.read()
-        if option and "Timestep too small" in text:
-            print(f"# {name}: stopped with xtrtol = 7 ('Timestep too small'); run again with trtol = 1",
-                  flush=True)
-            continue
-        if proc.returncode != 0:
-            sys.exit(f"adc_trim: ngspice failed in {folder} (exit {proc.returncode})")
-        if "rror" in text and ("Simulation interrupted" in text or "aborted" in text):
-            sys.exit(f"adc_trim: ngspice error in {folder}")
-        return folder
+    deck = os.path.join(folder, "run.sp")
+    with open(deck, "w") as fh:
+        fh.write(f"adc_trim {name}: {title}\n")
+        fh.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
+        fh.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
+        fh.write(params)
+        fh.write(inline(os.path.join(ROOT, "benches", body)))
+        fh.write("\n.end\n")
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, timeout=1800)
+    if proc.returncode != 0:
+        sys.exit(f"adc_trim: ngspice failed in {folder} (exit {proc.returncode})")
+    with open(os.path.join(folder, "run.log")) as fh:
+        text = fh.read()
+    if "rror" in text and ("Simulation interrupted" in text or "aborted" in text):
+        sys.exit(f"adc_trim: ngspice error in {folder}")
+    return folder
 
 
 def convert(vin, trim):
@@ -132,7 +118,10 @@ def midscale_width(trim, conv=None, tries=6, start=None):
     The input moves until a conversion gives 510 or 511 (both show T511 and
     T512): by the code's distance from 510.5 LSB until the codes bracket the
     pair, then by halves. Raises MissingCodes where the bracket closed under
-    MISSING_GAP_LSB without either code, SearchError where it did not close.
+    MISSING_GAP_LSB without either code, or at once where a conversion from
+    384 to 509 puts the width of code 511 under EST_MISSING_LSB
+    (width_511_estimate: codes 510 and 511 both missing); SearchError where
+    the bracket did not close.
     """
     conv = conv or convert
     vin = float(code_centre_v(511)) if start is None else float(start)
@@ -142,6 +131,15 @@ def midscale_width(trim, conv=None, tries=6, start=None):
         if code in (510, 511):
             w = width_511(code, s)
             return w, t512_from(code, vin, w)
+        if 384 <= code <= 509:
+            w_est = width_511_estimate(code, s)
+            if w_est < EST_MISSING_LSB:
+                err = MissingCodes(f"adc_trim: codes 510 and 511 missing at trim code {trim}: "
+                                   f"{vin:.7f} V gave {code}, whose strobes put code 511 "
+                                   f"{w_est:.3f} LSB wide")
+                err.t512 = t512_estimate(code, s, vin)
+                err.width = w_est
+                raise err
         if code < 510:
             lo = vin
         else:
@@ -154,8 +152,34 @@ def midscale_width(trim, conv=None, tries=6, start=None):
         err = MissingCodes(f"adc_trim: codes 510 and 511 missing at trim code {trim}: "
                            f"{lo:.7f} V gave 509 or less and {hi:.7f} V gave 512 or more")
         err.t512 = hi               # T512 lies between the two, within the gap
+        err.width = None
         raise err
     raise SearchError(f"adc_trim: no input gave code 510 or 511 at trim code {trim}")
+
+
+def first_width(trim, conv=None, start=None):
+    """(width of code 511, T512, exact) at the first trim code, from one
+    conversion where it can: exact (width_511) where it gives 510 or 511,
+    estimated from its strobes (width_511_estimate, t512_estimate) where it
+    gives 384 to 509; otherwise midscale_width's search from an input moved by
+    the code's distance. Raises MissingCodes as midscale_width does."""
+    conv = conv or convert
+    vin = float(code_centre_v(511)) if start is None else float(start)
+    code, s = conv(vin, trim)
+    if code in (510, 511):
+        w = width_511(code, s)
+        return w, t512_from(code, vin, w), True
+    if 384 <= code <= 509:
+        w = width_511_estimate(code, s)
+        t = t512_estimate(code, s, vin)
+        if w < EST_MISSING_LSB:
+            err = MissingCodes(f"adc_trim: codes 510 and 511 missing at trim code {trim}: "
+                               f"{vin:.7f} V gave {code}, whose strobes put code 511 {w:.3f} LSB wide")
+            err.t512, err.width = t, w
+            raise err
+        return w, t, False
+    w, t = midscale_width(trim, conv, start=vin + (510.5 - code) * LSB_V)
+    return w, t, True
 
 
 def t512_from(code, vin, width):
@@ -192,6 +216,9 @@ STEP = 4                        # codes down from a first code with 510 and 511 
 # nominal change of the width of code 511 a trim code (architecture.md, Budgets, Trim: 0.507 LSB
 # per 0.1 % of C1/C2); a higher code raises C1/C2 and narrows code 511
 SLOPE = -0.5
+# an estimated width of code 511 under this (LSB) leaves code 510 (1 LSB + the width) missing too, with
+# a margin for the estimate, which read within 0.05 LSB of width_511 where both could be read
+EST_MISSING_LSB = -1.2
 
 
 def second_code(a, w_a, lo=0, hi=15):
@@ -206,12 +233,14 @@ def second_code(a, w_a, lo=0, hi=15):
     return b
 
 
-def pick_codes(width_at, first=CODE_A, step=STEP, lo=0, hi=15):
+def pick_codes(width_at, first=CODE_A, step=STEP, lo=0, hi=15, first_at=None):
     """The two trim codes of the line and what their searches read: a list of
-    (code, width, T512) for both, and the codes found with 510 and 511 missing.
+    (code, width, T512) for both, the codes found with 510 and 511 missing,
+    and whether the first code's width is exact (False: first_at's estimate).
 
     width_at(code, start) is midscale_width at a code from a first input (None:
-    the nominal centre). A higher code raises C1/C2 and narrows code 511. The
+    the nominal centre); first_at(code, start), where given, serves the first
+    code's first look (first_width: width, T512 and whether exact). A higher code raises C1/C2 and narrows code 511. The
     first code is the nominal one; where its codes 510 and 511 are missing,
     code 511 is too narrow, and the first code moves `step` down until a width
     is read. The second is second_code's; where its codes are missing (or
@@ -220,16 +249,26 @@ def pick_codes(width_at, first=CODE_A, step=STEP, lo=0, hi=15):
     """
     missing = []
     a, start = first, None
+    exact = True
     while True:
         try:
-            w_a, t_a = width_at(a, start)
+            if first_at is not None and a == first and not missing:
+                w_a, t_a, exact = first_at(a, start)
+            else:
+                w_a, t_a = width_at(a, start)
+                exact = True
             break
         except MissingCodes as err:
             missing.append(a)
-            if a - step < lo:
+            if a == lo or (err.width is None and a - step < lo):
                 raise
-            # step codes down widen code 511 by about 2 LSB: near 1 expected
-            a, start = a - step, start_for(err.t512, 1.0)
+            if err.width is None:
+                # step codes down widen code 511 by about 2 LSB: near 1 expected
+                a = a - step
+            else:
+                # the code that SLOPE puts nearest 1 LSB from the estimated width, below a
+                a = max(lo, min(a - 1, a + int(round((1.0 - err.width) / SLOPE))))
+            start = start_for(err.t512, 1.0)
     b = second_code(a, w_a, lo, hi)
     while True:
         if b == a:
@@ -242,7 +281,7 @@ def pick_codes(width_at, first=CODE_A, step=STEP, lo=0, hi=15):
             except MissingCodes:
                 missing.append(b)
         b = a + int((b - a) / 2)       # halfway towards a; a itself when they are neighbours
-    return [(a, w_a, t_a), (b, w_b, t_b)], missing
+    return [(a, w_a, t_a), (b, w_b, t_b)], missing, exact
 
 
 def main():
@@ -251,17 +290,20 @@ def main():
     os.makedirs(RUN, exist_ok=True)
     # The offset and T512 are the same at every trim code, so each search after
     # the first starts from T512 as the earlier ones placed it (start_for).
-    [(code_a, w_a, t_a), (code_b, w_b, t_b)], missing = pick_codes(
-        lambda c, start: midscale_width(c, start=start))
+    [(code_a, w_a, t_a), (code_b, w_b, t_b)], missing, exact_a = pick_codes(
+        lambda c, start: midscale_width(c, start=start),
+        first_at=lambda c, start: first_width(c, start=start))
     for c in missing:
         print(f"# trim code {c}: codes 510 and 511 missing (code 511 narrower than 0)")
+    if not exact_a:
+        print(f"# w_c{code_a}_lsb: estimated from the strobes of a conversion below 510 (width_511_estimate)")
     print(f"w_c{code_a}_lsb = {w_a:.4f}")
     print(f"w_c{code_b}_lsb = {w_b:.4f}")
     code, best, slope = trim_code(code_a, w_a, code_b, w_b)
     print(f"trim_best = {best:.3f}")
     print(f"trim_slope_lsb = {slope:.4f}")
     print(f"trim_code = {code}")
-    measured = {code_a: w_a, code_b: w_b}
+    measured = {code_a: w_a, code_b: w_b} if exact_a else {code_b: w_b}
     if code in measured:
         # the same netlist at the same inputs gives the same conversions
         print(f"# trim code {code} was one of the two measured: its width is reused")
@@ -271,6 +313,9 @@ def main():
     print(f"w_trimmed_lsb = {w_t:.4f}")
     if CODE_A in measured:
         print(f"dnl_mid_untrimmed_lsb = {abs(measured[CODE_A] - 1.0):.4f}")
+    elif code_a == CODE_A:
+        print(f"# dnl_mid_untrimmed_lsb: from the estimated width at trim code {CODE_A}")
+        print(f"dnl_mid_untrimmed_lsb = {abs(w_a - 1.0):.4f}")
     else:
         # no width to print: code 511 at the nominal code is narrower than 0
         print(f"# dnl_mid_untrimmed_lsb: not printed, codes 510 and 511 missing at trim code {CODE_A}")

@@ -113,3 +113,45 @@ def share_ratio(table, vdd, t_from, t_to):
     if not vn < a < vm:
         raise WaveError(f"node A at {a:.4f} V at the first share, outside VREFN..VREFM")
     return (a - vn) / (vm - a)
+
+
+def width_511_estimate(code, strobes):
+    """Width of code 511 in LSB estimated from any conversion with MSB 0 and
+    bit 2 kept (codes 384 to 511), for placing a search: the weight of each
+    later bit is read from the strobes whatever its decision (w_k = R_(k-1) -
+    S_k, R the residue after the last kept bit), and the residue that nine
+    kept bits after the MSB would leave is set against the MSB strobe, as
+    width_511 does. A stepped-back slot's charge differs from a kept one's,
+    so this is an estimate (within a few tenths of an LSB); the width that
+    a row judges comes from width_511.
+    """
+    if not 384 <= code <= 511:
+        raise ValueError(f"code 384 to 511 needed (MSB 0, bit 2 kept), conversion gave {code}")
+    s = np.asarray(strobes, dtype=float)
+    if s.size != BITS:
+        raise ValueError(f"{s.size} strobes in the conversion, {BITS} expected")
+    kept = s[1]                   # residue after bit 2, which is kept
+    virtual = s[1]                # residue if every bit from 2 on is kept
+    for k in range(2, BITS):
+        w = kept - s[k]           # bit k+1's weight, decided 1 or 0
+        virtual -= w
+        if (code >> (BITS - 1 - k)) & 1:
+            kept = s[k]
+    return float((virtual - s[0]) / LSB_V)
+
+
+def t512_estimate(code, strobes, vin):
+    """T512 (the MSB decision's input) estimated from one conversion with MSB 0
+    and some bit kept: VIN less the MSB strobe value plus the comparator's
+    threshold, taken as the middle of the bracket that the conversion's own
+    decisions give it (above every strobe decided 0, below every one decided
+    1). Within about 0.7 LSB in the adc_trim runs; for placing a search."""
+    s = np.asarray(strobes, dtype=float)
+    if s.size != BITS:
+        raise ValueError(f"{s.size} strobes in the conversion, {BITS} expected")
+    bits = [(code >> (BITS - 1 - k)) & 1 for k in range(BITS)]
+    if bits[0] or not any(bits):
+        raise ValueError(f"code {code}: MSB 0 and a kept bit needed to bracket the threshold")
+    lo = max(s[k] for k in range(BITS) if not bits[k])
+    hi = min(s[k] for k in range(BITS) if bits[k])
+    return float(vin - s[0] + 0.5 * (lo + hi))

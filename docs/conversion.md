@@ -52,3 +52,29 @@ table of the architecture ("Sequence") and of `rtl/sar_seq.sv`:
   driven again by phiM at the MSB slot's h0.
 - The comparator's Q takes its new value within the strobe's h5 (read 200 ns into it)
   and holds it until the next strobe.
+
+## Reset and the first frame with phi2 in the clearing cycles
+
+Read from a copy of the bit_cycle deck at tt_27C_1v20 (VIN at the centre of
+code 682, schematic of the switches' third cut and the sequencer with the
+phi2 clearing half-cycle; the deck saved the phases, A, C1T, VG, VOP, F and
+phi2's dummy gate xsw.e_2 over the first 24 us; not a committed bench):
+
+- RST_N rises at 1.001 us. At 2.253 us phi2, phi3, phi6, phiR and phiF close
+  (phi1 open): A and C1T go to VREFN (0.250 V), VG = VOP = F = 0.5501 V.
+  phi2 opens at 2.503 us and phi1 closes at 2.753 us, one h later; C1T is at
+  0.5499 V by 3.0 us.
+- xsw.e_2, the lifted gate of phi2's dummies, is at 0 V while phi2 is closed
+  and at 1.379 V from 2.7 us (1.38 to 1.42 V through frame 0): their
+  bootstrap is charged before the first share. Without the clearing
+  half-cycle it sat at 0.96 to 1.12 V until phi2 first closed in slot 2.
+- Frame 0 starts at 12.253 us: phi1, phi3 and phiR open; phi4, phi1 and phiR
+  close at 12.503 us (h1); phi6 opens at 15.253 us (h12, the sampling
+  instant), phi4 and phi1 at 15.503 us (h13), phiR at 15.753 us (h14); phiF
+  stays closed (MODE = 0 clears CF). A reads 0.6499 V (VIN) at 13.2 us.
+- MSB slot: phiM 16.253 to 18.003 us, strobe at 17.502 us with VOP - VREFM =
+  +99.3 mV (VIN - VREFM = 99.9 mV), Q = 1; phiF opens at 17.753 us (h6) and
+  closes at 21.753 us (h22); phiR 18.253 to 21.503 us, phi3 20.253 to 21.253
+  us: during the C2 reset VOP = VG = 0.5505 V while F holds 0.6498 V, and VOP
+  returns to F when phiF closes. phi2's first share starts at 22.253 us, and
+  Q falls at 23.519 us (bit 2 of code 682 is 0).

@@ -76,8 +76,8 @@ Figures are from schematic simulations (no layout yet); each names its bench and
   one transient), and comparator benches that stepped at 0.2 ns through their idle time. Measured on one conversion
   at tt_27C_1v20 (scratch copies of an adc_trim deck, two runs at a time on this machine): 161 s as committed, 127 s
   with `xtrtol = 7`, 104 s with that and 40 fewer MOS in the switches (a cut that failed, see Switches), 107 s with a
-  10 ns step cap (not taken: the 5 ns cap is what cured the stops above). Fixes: `xtrtol = 7` in adc_trim's
-  conversions (see below), 21 fewer MOS in the switches, adc_trim's second
+  10 ns step cap (not taken: the 5 ns cap is what cured the stops above; nor xtrtol, below). Fixes: 21 fewer MOS
+  in the switches, adc_trim's second
   code placed by the nominal slope so that the line most often picks a measured code, its four DC codes in one
   run of four frames (benches/adc_codes.inc, shared with adc_dc), osr_carry (three frames) in CI in place of adc_osr
   (sixteen, now `make adc_osr`), integ_step's second frame started by a reset in mid-conversion (42 us, was 84 us),
@@ -97,18 +97,16 @@ Figures are from schematic simulations (no layout yet); each names its bench and
   code 8 0.99698 against 0.99948 and the width of code 511 there 2.389 LSB against 2.075. osr_carry judges the
   fraction from the residues, (V3 - V2)/(R2 - R1) with Rn at the end of frame n, which assumes nothing of frame 1,
   and prints R18's ratio beside it.
-- **xtrtol moves the strobe values.** Seen on one conversion at tt_27C_1v20 (strobe values, last slot): against a
-  run at reltol = 1e-5, trtol = 1 (the default with XSPICE devices) read 11 uV low, xtrtol = 3 22 uV and xtrtol = 7
-  34 uV: about 1.2, 2.4 and 3.8 uV a slot. The width of code 511 read 2.104 (reltol 1e-5), 2.085 (trtol 1) and
-  2.045 LSB (xtrtol 7). It also brought back the stops of the phiF trail: two three-frame runs of osr_carry at
-  tt_27C_1v20 (scratch copies, MODE = 1, the switches of this cut) stopped with 'Timestep too small ... cause
-  unrecorded' at 45.9 and 93.9 us, each about 147 ns after phiF opened in a kept slot, where the inverter after the
-  trail's delay RC switches; the same runs with trtol = 1 completed. Fix: xtrtol = 7 only in adc_trim's
-  conversions, which run again with trtol = 1 where one stops (tools/adc_trim.py, run_deck, tested with a stand-in
-  ngspice); every deck that signoff runs itself keeps trtol = 1.
-
-## Switches: design failures
-
+- **xtrtol: faster conversions, but stops.** Seen on one conversion at tt_27C_1v20 (strobe values, last slot):
+  against a run at reltol = 1e-5, trtol = 1 (the default with XSPICE devices) read 11 uV low, xtrtol = 3 22 uV and
+  xtrtol = 7 34 uV: about 1.2, 2.4 and 3.8 uV a slot; the width of code 511 read 2.104, 2.085 and 2.045 LSB. With
+  xtrtol = 7 the stops of the phiF trail came back: two three-frame runs of osr_carry at tt_27C_1v20 (scratch
+  copies) stopped with 'Timestep too small ... cause unrecorded' at 45.9 and 93.9 us, each about 147 ns after phiF
+  opened in a kept slot, where the inverter after the trail's delay RC switches (the same runs with trtol = 1
+  completed); in a whole sign-off run (clean clone of b5e5760, xtrtol = 7 in adc_trim's conversions only, a stopped
+  one run again with trtol = 1) 10 of about 45 conversions stopped. A stop costs the part of a conversion that ran
+  and a conversion at trtol = 1, so the 20% that xtrtol takes off a conversion came down to about 5%. Not kept:
+  every deck runs at trtol = 1.
 - **Charge of phi2 on C1T, 6.3 fC at ff_85C_1v32.** Symptom: switch_stress printed q_2_c1t_fc = -6.29 (0.63 mV on
   C1, about 1 LSB) with no dummy on phi2. C1T carries that charge into every later bit: C1T settles near
   VREFN - 2q/C1 and bits 8 to 10 lose their weight. Cause: phi2 had no dummy because C1T is not among the nodes
