@@ -104,7 +104,8 @@ Figures are from schematic simulations (no layout yet); each names its bench and
   copies) stopped with 'Timestep too small ... cause unrecorded' at 45.9 and 93.9 us, each about 147 ns after phiF
   opened in a kept slot, where the inverter after the trail's delay RC switches (the same runs with trtol = 1
   completed); in a whole sign-off run (clean clone of b5e5760, xtrtol = 7 in adc_trim's conversions only, a stopped
-  one run again with trtol = 1) 10 of about 45 conversions stopped. A stop costs the part of a conversion that ran
+  one run again with trtol = 1) 10 of adc_trim's 43 runs (39 conversions, four runs of the DC codes) stopped,
+  and signoff counted each stop as an error of the run. A stop costs the part of a conversion that ran
   and a conversion at trtol = 1, so the 20% that xtrtol takes off a conversion came down to about 5%. Not kept:
   every deck runs at trtol = 1.
 - **Charge of phi2 on C1T, 6.3 fC at ff_85C_1v32.** Symptom: switch_stress printed q_2_c1t_fc = -6.29 (0.63 mV on
