@@ -8,22 +8,15 @@ import pytest
 from tools.adcmeas import carry as K
 from tools.adcmeas.wave import WaveError, read_wrdata
 
+from tests.test_adcmeas import write_table
+
 VDD = 1.2
 H = 250e-9
 FRAME0 = 12.25e-6
 STOP = 146e-6
 X = 0.305           # what the sampling slot and the MSB transfer add to VOP - VREFM
 D = 0.2994          # charge of the ten kept slots, on VOP
-D1_EXTRA = 300e-6   # frame 1 takes this much more (its first phi2 closing after power-up)
-
-
-def write_table(path, cols):
-    names = list(cols)
-    data = np.column_stack([cols[n] for n in names])
-    with open(path, "w") as fh:
-        fh.write(" ".join(names) + "\n")
-        for row in data:
-            fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+D1_EXTRA = 300e-6   # frame 1 takes this much more (as it did before the phi2 clearing cycle)
 
 
 def model(lam, r0=0.0):

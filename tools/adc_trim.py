@@ -8,13 +8,17 @@ one draw across its runs. The width of code 511 comes from one conversion
 that gives 510 or 511: last strobe value less the MSB strobe value
 (codes.width_511), which the comparator's offset does not enter. The input
 is moved until a conversion gives 510 or 511 (midscale_width); a search that
-does not end there fails the bench (R7), except where inputs a fraction of an
-LSB apart gave 509 and 512: codes 510 and 511 are then missing at that trim
-code, and the pair of codes moves away from it (pick_codes). The first code is
-the nominal 8, the second the code that the nominal slope of the width (SLOPE)
-puts nearest 1 LSB, so that the line most often picks a measured code and no
-check is needed. The later searches start from T512 as the earlier ones placed
-it (t512_from, start_for).
+does not end there fails the bench (R7), except where codes 510 and 511 are
+missing at that trim code (inputs a fraction of an LSB apart gave 509 and 512,
+or the strobes of a conversion from 384 to 509 put code 511 under -1.2 LSB):
+the pair of codes then moves away from it (pick_codes). The first code is the
+nominal 8, whose width may come from the strobes of its first conversion
+where that gives 384 to 509 (first_width, width_511_estimate; said so in the
+output); the second is the code that the nominal slope of the width (SLOPE)
+puts nearest 1 LSB, so that the line most often picks it and no check is
+needed. The width at the trim code that dnl_mid_lsb reports always comes from
+a conversion that gave 510 or 511. The later searches start from T512 as the
+earlier ones placed it (t512_from, t512_estimate, start_for).
 
 Prints: w_cA_lsb and w_cB_lsb for the two codes, trim_best, trim_code,
 dnl_mid_untrimmed_lsb (at code 8, where codes 510 and 511 are there),
@@ -217,7 +221,7 @@ STEP = 4                        # codes down from a first code with 510 and 511 
 # per 0.1 % of C1/C2); a higher code raises C1/C2 and narrows code 511
 SLOPE = -0.5
 # an estimated width of code 511 under this (LSB) leaves code 510 (1 LSB + the width) missing too, with
-# a margin for the estimate, which read within 0.05 LSB of width_511 where both could be read
+# a margin for the estimate (0.033 and 0.017 LSB from width_511 at the same trim code in two runs)
 EST_MISSING_LSB = -1.2
 
 

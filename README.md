@@ -9,12 +9,13 @@ conversion in 128 cycles; 1.08 to 1.32 V, -40 to 85 C; sg13_lv MOS and
 cap_cmim capacitors; a 0.6 V span (0.25 to 0.85 V) from the bench reference
 (VREFN = 0.25 V, VREFM = 0.55 V).
 
-This release is the converter's first cut on transistors, with the op-amp, its
-bias and the switches in their second cut: every analog block is a
+This release is the converter's first cut on transistors, with the op-amp and
+its bias in their second cut and the switches in their third (21 fewer MOS in
+their drivers, so that a conversion simulates faster): every analog block is a
 hand-written SPICE subcircuit on the kit, the sequencer is synthesisable
 SystemVerilog that runs inside ngspice through d_cosim. There is no layout,
-no real-number model and no trim procedure yet; these, and every figure not
-met, are listed in `signoff/pending`.
+no real-number model and no trim procedure on the model yet; these, and every
+figure not met, are listed in `signoff/pending`.
 
 ## How it works
 
@@ -33,12 +34,14 @@ leaves the charge on CF, a stepped-back bit returns A to VREFN. Between bits
 C2 is reset through the op-amp in unity gain (φR) with CF's output plate held
 aside (φF open), so the op-amp's offset cancels. Each slot opens φF and
 closes φR once whatever the decision. In MODE = 0 CF is cleared in every
-sampling slot; in MODE = 1 it keeps the residue. Slot table: rtl/sar_seq.sv
-and the plan's architecture.
+sampling slot; in MODE = 1 it keeps the residue. After reset, 20 clearing
+cycles close φR, φF, φ6, φ3 and φ1; the first of them closes φ2 instead of φ1
+for one half-cycle, so that φ2's dummies have their bootstraps charged before
+the first share. Slot table: rtl/sar_seq.sv and the plan's architecture.
 
 | block | file | what |
 |---|---|---|
-| switches | `analog/switches.spice` | eight transmission gates with inverter drivers; NMOS gates lifted by a bootstrap cap per switch (φ4 from node A, the others from VREFM), φ3 plain NMOS; dummies sized to the charge each node takes; φF with a trailing switch that opens about 170 ns after it |
+| switches | `analog/switches.spice` | eight transmission gates with inverter drivers (172 MOS); NMOS gates lifted by a bootstrap cap per switch (φ4 from node A, the others from VREFM), φ3 plain NMOS; dummies sized to the charge each node takes; φF with a trailing switch that opens about 170 ns after it |
 | dac | `analog/dac.spice` | C1 (15 units), C2, CF (16 units of 625 fF), 4-bit trim of 0.1% steps bridged through a series cmim |
 | opamp | `analog/opamp.spice` | two-stage Miller, cascoded NMOS input pair in weak inversion (L from the Vth(L) sweep), PMOS second stage with a sink coupled to the first stage, Cc 5 pF with rppd nulling resistor |
 | bias | `analog/bias.spice` | constant-gm reference, rppd, NMOS cascodes, start-up |
@@ -54,7 +57,7 @@ and the plan's architecture.
 | VIN | in | 0.25 to 0.85 V | input, sampled on C2 |
 | VREFM, VREFN | in | 0.55 V, 0.25 V | bench reference |
 | CLK | in | 2 MHz | |
-| RST_N | in | logic | asynchronous assert, synchronous release; clears C2 and CF for 20 cycles |
+| RST_N | in | logic | asynchronous assert, synchronous release; clears C2 and CF for 20 cycles (the first also closes φ2) |
 | MODE | in | logic | 0 Nyquist, 1 noise-shaped; sampled at cycle 0 of each frame |
 | TRIM[3:0] | in | logic | C1/C2 trim, 0.1% steps, code 8 nominal |
 | DOUT[9:0], EOC | out | logic | code and a one-cycle end of conversion, at cycle 127 |
@@ -62,7 +65,7 @@ and the plan's architecture.
 ## Results
 
 Every figure below is from the schematic (no layout yet), from the whole
-sign-off run by `.ci/run` on a clean clone of commit 79f6ad3 (`signoff run
+sign-off run by `.ci/run` on a clean clone of commit 15a9fb9 (`signoff run
 signoff/adc.toml -j 8`, its build/signoff/adc/spec/values.csv), worst value
 over the corners and mismatch samples that each row names; the noise figure
 is an estimate from .noise. Rows not met are on `signoff/pending` with their
@@ -71,74 +74,107 @@ reasons; the model, logic and flow rows have no figure yet.
 | row | limit | worst figure (where; values) | status |
 |---|---|---|---|
 | codes_typical | <= 2 | 0 LSB (tt_27C_1v20; 1 values) | met |
-| codes_trimmed | <= 2 | 0.4306 LSB (tt_27C_1v20 and ss_85C_1v08; 4 values: 0 at ss_m40C_1v08, 0.2424 at ff_85C_1v32, where codes 510 and 511 are missing at trim code 8 and the trim takes codes 4 and 0, trim code 2) | met |
-| dnl_midscale | <= 0.5 | 0.1482 LSB (tt_27C_1v20 sample 7; 8 values) | met |
-| dnl_midscale_untrimmed | stretch | 1.4706 LSB (tt_27C_1v20 sample 1; 8 values) | stretch |
-| opamp_gain |  >= 66 | 79.8617 dB (ss_m40C_1v08; 1 values) | met |
-| opamp_pm |  >= 60 | 74.8096 deg (ff_85C_1v32; 4 values) | met |
-| integrator_settling | <= 0.29 | 0.0768 mV (ss_m40C_1v08; 4 values) | met |
+| codes_trimmed | <= 2 | 0.2424 LSB (ff_85C_1v32, trim code 1, codes 510 and 511 missing at code 8; 4 values, 0 at the other three) | met |
+| dnl_midscale | <= 0.5 | 0.1787 LSB (tt_27C_1v20 sample 2; 8 values) | met |
+| dnl_midscale_untrimmed | stretch | 1.749 LSB (tt_27C_1v20 sample 5; 8 values; samples 5 and 7 from the strobe estimate, width_511_estimate) | stretch |
+| opamp_gain | >= 66 | 79.8617 dB (ss_m40C_1v08; 1 values) | met |
+| opamp_pm | >= 60 | 74.8096 deg (ff_85C_1v32; 4 values) | met |
+| integrator_settling | <= 0.29 | 0.0646 mV (ss_m40C_1v08; 4 values) | met |
 | bias_startup | <= 10 | 4.78936 us (ss_m40C_1v08; 4 values) | met |
-| power_typical | <= 300 | 156.774 uW (tt_27C_1v20; 1 values) | met |
-| sndr_nyquist |  >= 56 | no figure | pending |
-| sndr_osr32 |  >= 72 | no figure | pending |
+| power_typical | <= 300 | 156.765 uW (tt_27C_1v20; 1 values) | met |
+| sndr_nyquist | >= 56 | no figure | pending |
+| sndr_osr32 | >= 72 | no figure | pending |
 | model_agreement | <= 1 | no figure | pending |
-| sndr_osr32_stretch | stretch | no figure | stretch |
-| dnl_nyquist_stretch | stretch | no figure | stretch |
+| sndr_osr32_stretch | >= 78 (stretch) | no figure (bench model not built) | stretch |
+| dnl_nyquist_stretch | <= 0.3 (stretch) | no figure (bench model not built) | stretch |
 | logic_bench | <= 0 | no figure | pending |
 | logic_reset | <= 0 | no figure | pending |
 | flow_violations | <= 0 | no figure | pending |
-| flow_slack_slow |  >= 0 | no figure | pending |
-| flow_slack_fast |  >= 0 | no figure | pending |
-| cmp_delay | <= 50 | 35.7812 ns (ss_85C_1v08; 4 values) | met |
+| flow_slack_slow | >= 0 | no figure | pending |
+| flow_slack_fast | >= 0 | no figure | pending |
+| osr_carry | >= 0.98 | 0.99942  (ff_85C_1v32; 4 values: 0.9998 tt, 0.9997 ss_m40C, 0.9997 ss_85C; R18's ratio printed beside it 0.9929, 0.9952, 0.9920, 0.9839) | met |
+| ron_phiM | <= 400 | 248.01 ohm (ss_85C_1v08; 4 values) | met |
+| ron_phi2 | <= 400 | 280.16 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi6 | <= 400 | 295.408 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phiF | <= 400 | 259.191 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phiR | <= 2000 | 927.683 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi3 | <= 10000 | 452.735 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi1 | <= 20000 | 5021.37 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi4 | <= 20000 | 3759.02 ohm (ss_m40C_1v08; 4 values) | met |
+| gate_stress | <= 1.65 | 1.509 V (ff_85C_1v32; 4 values) | met |
+| trim_step_min | >= 0.08 | 0.0899604 % (ss_m40C_1v08; 4 values) | met |
+| trim_step_max | <= 0.12 | 0.101784 % (ff_85C_1v32; 4 values) | met |
+| trim_monotonic | >= 1 | 1  (ff_85C_1v32; 4 values) | met |
+| trim_step_min_mc | >= 0.08 | 0.0898015 % (tt_27C_1v20 sample 6; 8 values) | met |
+| trim_step_max_mc | <= 0.12 | 0.102456 % (tt_27C_1v20 sample 3; 8 values) | met |
+| trim_monotonic_mc | >= 1 | 1  (tt_27C_1v20 sample 1; 8 values) | met |
+| opamp_pm_unity | >= 45 | 49.7844 deg (ff_85C_1v32; 4 values) | met |
+| opamp_tail_margin | >= 50 | 151.039 mV (ss_m40C_1v08; 4 values) | met |
+| opamp_gbw | >= 15 | 18.4714 MHz (ss_m40C_1v08; 4 values) | met |
+| opamp_current | <= 172 | 163.753 uA (ff_85C_1v32; 4 values) | met |
+| cmp_delay | <= 50 | 35.8723 ns (ss_85C_1v08; 4 values) | met |
 | cmp_noise | <= 40 | 32.0138 uV (ff_85C_1v32; 4 values) | met |
 | cmp_offset | <= 10 | 5.09033 mV (tt_27C_1v20 sample 6; 8 values) | met |
-| cmp_power | <= 5 | 1.72858 uW (ff_85C_1v32; 4 values) | met |
-| trim_step_min |  >= 0.08 | 0.0899604 % (ss_m40C_1v08; 4 values) | met |
-| trim_step_max | <= 0.12 | 0.101784 % (ff_85C_1v32; 4 values) | met |
-| trim_monotonic |  >= 1 | 1  (tt_27C_1v20; 4 values) | met |
-| trim_step_min_mc |  >= 0.08 | 0.0898015 % (tt_27C_1v20 sample 6; 8 values) | met |
-| trim_step_max_mc | <= 0.12 | 0.102456 % (tt_27C_1v20 sample 3; 8 values) | met |
-| trim_monotonic_mc |  >= 1 | 1  (tt_27C_1v20 sample 1; 8 values) | met |
-| noise_total | <= 110 | 256.997 uV, estimate from .noise, (ff_85C_1v32; 4 values) | unmet, pending |
-| opamp_pm_unity |  >= 45 | 49.7844 deg (ff_85C_1v32; 4 values) | met |
-| opamp_tail_margin |  >= 50 | 151.039 mV (ss_m40C_1v08; 4 values) | met |
-| opamp_gbw |  >= 15 | 18.4714 MHz (ss_m40C_1v08; 4 values) | met |
-| opamp_current | <= 172 | 163.753 uA (ff_85C_1v32; 4 values) | met |
-| osr_residue_step | 0.25 to 0.75 | 0.75 LSB (tt_27C_1v20; 1 values): at the bound, which first-order shaping over 8 codes reaches only at its extremes | met |
-| ron_phiM | <= 400 | 314.724 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phi2 | <= 400 | 293.333 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phi6 | <= 400 | 310.009 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phiF | <= 400 | 261.422 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phiR | <= 2000 | 1015.4 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phi3 | <= 10000 | 452.735 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phi1 | <= 20000 | 7909.92 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phi4 | <= 20000 | 4380.35 ohm (ss_m40C_1v08; 4 values) | met |
-| gate_stress | <= 1.65 | 1.4875 V (ss_m40C_1v08; 4 values) | met |
-| bit_cycle_keep | <= 30 | 66.473 uV (ff_85C_1v32; 4 values) | unmet, pending |
-| bit_cycle_step | <= 30 | 46.86 uV (ff_85C_1v32; 4 values) | unmet, pending |
-| bit_cycle_keep_mc | <= 30 | 30.452 uV (tt_27C_1v20 sample 1; 4 values) | unmet, pending |
-| bit_cycle_step_mc | <= 30 | 11.088 uV (tt_27C_1v20 sample 1; 4 values) | met |
+| cmp_power | <= 5 | 1.71306 uW (ff_85C_1v32; 4 values) | met |
+| noise_total | <= 110 | 256.996 uV, estimate from .noise (ff_85C_1v32; 4 values) | unmet, pending |
+| bit_cycle_keep | <= 30 | 67.596 uV (ff_85C_1v32; 4 values) | unmet, pending |
+| bit_cycle_step | <= 30 | 42.755 uV (ff_85C_1v32; 4 values) | unmet, pending |
+| bit_cycle_keep_mc | <= 30 | 12.975 uV (tt_27C_1v20 sample 4; 4 values) | met |
+| bit_cycle_step_mc | <= 30 | 14.527 uV (tt_27C_1v20 sample 1; 4 values) | met |
 
-Time (finding R8): one transistor conversion (a 77 us transient: 12.25 us of
-reset and start-up, then one 64 us frame) took 3 min 1 s (181 s) on one
-thread on an otherwise idle machine (an adc_trim conversion deck at
-tt_27C_1v20 with `rusage`: 38 542 time points, 120 558 iterations, 162.7 s
-of it loading the matrix, which a perf profile puts mostly in the PSP
-model's evaluation), and about 3 min (182 s) in the
-sign-off with all 8 cores busy (adc_trim at tt_27C_1v20: 7 conversions in
-1271 s). adc_trim took 67 conversions over its 12 runs (83 in the run of
-0a661d4), since each search after the first starts from T512 as the first
-placed it; 13 of them at ff_85C_1v32, which now trims at codes 4 and 0.
+Offset and gain of the four DC codes after the fit (review R15, same run;
+offset in LSB, gain error in %): adc_dc at trim code 8, tt_27C_1v20: -1.0,
+0.00; adc_trim at its trim code: tt_27C_1v20 (code 11) -2.0, 0.00;
+ss_m40C_1v08 (13) -1.0, 0.00; ss_85C_1v08 (13) 0.0, 0.00; ff_85C_1v32 (1)
+-4.19, +0.13. Trim codes picked: 11 at tt, 13 at both slow corners, 1 at
+ff_85C_1v32 (code 8 there leaves codes 510 and 511 missing, code 511 read
+-2.3 LSB wide from the strobes), 11 or 12 over the eight samples. The
+sixteen-frame run of MODE = 1 (`make adc_osr`) read a mean step of 0.75 LSB
+for a 0.5 LSB step of the input on the netlist of 79f6ad3; it has not been
+run on this one.
 
-The whole CI (`.ci/run` on a clean clone of 79f6ad3, 8 cores, nothing else
-running) passed, SIGNOFF OPEN, in 59 min 44 s (59 min 42 s of it the
-sign-off), with the same figures as the table above. Every run but adc_osr
-ended 38 min 1 s into the sign-off; adc_osr started at 21 min 30 s and ran
-38 min 9 s. An earlier pass on fa7c3bf took 94 min 18 s, slowed by a stray
-process outside the project that filled the machine's memory. The CI is over
-the 45 minutes aimed at: adc_osr's sixteen conversions run as one transient,
-and signoff starts it only after the locked rows' runs (open as ci_time on
-`signoff/pending`).
+## Time
+
+One transistor conversion (a 77 us transient: 12.25 us of reset and
+start-up, then one 64 us frame; 227 MOS) took about 140 s in the sign-off
+with all 8 cores busy (adc_trim: 6589 s for 47 frames), against 182 s in
+the sign-off of 79f6ad3 (248 MOS). The whole CI (`.ci/run` on a clean
+clone of 15a9fb9, 8 cores, empty HOME, nothing else running) passed,
+SIGNOFF OPEN, in 26 min 21 s; the sign-off took 1574 s (26 min 14 s) and
+201.0 CPU-minutes (user and system time of all its runs, printed by
+`.ci/run`). The CPU budget is 180 CPU-minutes (review R14), so that a
+2-core machine stays inside CI's 120 minutes: it is missed by 21
+CPU-minutes, and open as ci_time on `signoff/pending`; the wall time is
+inside the 30 minutes of R14.
+
+Each bench in that run: its runs (corners and samples), the whole-ADC frames
+they simulate, and the seconds of its runs summed (each run's first to last
+file write, 8 runs at a time; the sum, 12 092 s, matches the CPU time):
+
+| bench | runs | whole-ADC frames | seconds |
+|---|---|---|---|
+| adc_trim | 12 | 47 (31 single conversions, four runs of the four DC codes) | 6589 |
+| bit_cycle | 8 | 8 | 1181 |
+| osr_carry | 4 | 12 (the third of each run to its MSB strobe) | 1134 |
+| switch_stress | 4 | - (five switch blocks, 17.5 us) | 1011 |
+| adc_dc | 1 | 4 | 535 |
+| noise_table | 4 | - (.noise at 21 operating points) | 507 |
+| cmp_offset | 8 | - (28 trials of 2.4 us) | 452 |
+| integ_step | 4 | 8 (frame 0 to 22.75 us, frame 1 to its step-back) | 271 |
+| switch_ron | 4 | - | 271 |
+| cmp_delay | 4 | - | 88 |
+| trim_steps, cmp_noise, opamp_ac, opamp_ug, bias_start | 28 | - | 53 |
+
+The changes that brought it from about 280 CPU-minutes and 60 minutes are
+in docs/failures.md (whole ADC): 21 fewer MOS in the switches' drivers, the
+trim's first width read from the strobes of its first conversion (codes 510
+and 511 found missing at once), the second trim code placed by the nominal
+slope, the DC codes of the trim in one four-frame run, osr_carry in place of
+the sixteen-frame adc_osr, integ_step's second frame after a reset, and the
+comparator benches' fine steps only after each strobe. xtrtol = 7 was
+tried and dropped: 10 of adc_trim's 43 runs stopped with it. What is left
+is the trim searched on the model and only checked on transistors, which
+waits for the model.
 
 ## Commands
 
@@ -150,7 +186,9 @@ and signoff starts it only after the locked rows' runs (open as ci_time on
 `make BENCH` runs one bench at typical (`CORNER=ss_m40C_1v08 make opamp_ac`
 for another corner), `make test` the measurement tests, `make crossings` each
 block's shortest bench at the crossings of the ranges (slow and cold; fast and
-hot at 1.08 V).
+hot at 1.08 V; extra/crossings.toml), `make adc_osr` the sixteen frames of
+MODE = 1 at typical (extra/osr16.toml, about 40 minutes on one thread). Those
+two configurations are outside CI and sign nothing off.
 
 The project needs the sign-off command `signoff` (installed on the machine,
 not part of this repository), with ngspice (with d_cosim and Icarus's ivlng),

@@ -76,13 +76,23 @@ Figures are from schematic simulations (no layout yet); each names its bench and
   one transient), and comparator benches that stepped at 0.2 ns through their idle time. Measured on one conversion
   at tt_27C_1v20 (scratch copies of an adc_trim deck, two runs at a time on this machine): 161 s as committed, 127 s
   with `xtrtol = 7`, 104 s with that and 40 fewer MOS in the switches (a cut that failed, see Switches), 107 s with a
-  10 ns step cap (not taken: the 5 ns cap is what cured the stops above; nor xtrtol, below). Fixes: 21 fewer MOS
-  in the switches, adc_trim's second
-  code placed by the nominal slope so that the line most often picks a measured code, its four DC codes in one
-  run of four frames (benches/adc_codes.inc, shared with adc_dc), osr_carry (three frames) in CI in place of adc_osr
-  (sixteen, now `make adc_osr`), integ_step's second frame started by a reset in mid-conversion (42 us, was 84 us),
-  and the comparator benches' 0.2 ns cap only in windows after each strobe (benches/cmp_steps.inc). The figures of
-  the clean run are in the README.
+  10 ns step cap (not taken: the 5 ns cap is what cured the stops above; nor xtrtol, below). Attempts, each a
+  whole sign-off on a clean clone (8 cores):
+  1. 79f6ad3 (before): 59.7 min, about 280 CPU-minutes (review R14's count).
+  2. b5e5760: 21 fewer MOS in the switches; adc_trim's second code placed by the nominal slope so that the line
+     most often picks a measured code, and its four DC codes in one run of four frames (benches/adc_codes.inc,
+     shared with adc_dc); osr_carry (three frames) in CI in place of adc_osr (sixteen, now `make adc_osr`);
+     integ_step's second frame started by a reset in mid-conversion (42 us, was 84 us); the comparator benches'
+     0.2 ns cap only in windows after each strobe (benches/cmp_steps.inc); xtrtol = 7 in adc_trim's conversions:
+     32.6 min, 219.7 CPU-minutes (adc_trim 128), SIGNOFF FAIL from the stops that xtrtol brought (below).
+  3. 15a9fb9: no xtrtol; adc_trim's first width read from the strobes of its first conversion where that gives
+     384 to 509 (width_511_estimate: 2.702 and 2.241 LSB where a later conversion at the same trim code read
+     2.669 and 2.258 LSB exactly, samples 5 and 7 of attempt 2), which also finds codes 510 and 511 missing at
+     once (ff_85C_1v32: 3 conversions before the DC codes where attempt 2 took 8): 26.2 min, 201.0 CPU-minutes
+     (adc_trim 110 for 47 frames), SIGNOFF OPEN.
+  Best figure 201.0 CPU-minutes against 180; 26.2 min against 30 (met). adc_trim is more than half of it: 12 runs
+  that each search the trim on transistors. What is left is the trim searched on the model and checked on
+  transistors (one landing a run, review R14), which waits for the model.
 - **The first conversion after reset took a different charge off CF (found by osr_carry).** Symptom: osr_carry's
   ratio of R18, (V3 - V2)/(V2 - V1) of VOP - VREFM at the MSB strobes of three frames at code 1023, read 1.055,
   1.118, 1.055 and 0.984 at tt_27C_1v20, ss_m40C_1v08, ss_85C_1v08 and ff_85C_1v32 for a carried fraction of 0.9997

@@ -15,7 +15,7 @@ and its result. A result names the run that made it; "open" items are also on
 | R5 switch charge depended on the decision | slot table in rtl/sar_seq.sv (phiF opens and phiR closes once a slot whatever the decision; CF held aside before phi2 opens); `bit_cycle` at ff_85C_1v32 | see README results table |
 | R6 CF never cleared on under-range or after reset | reset sequence in rtl/sar_seq.sv (all phases open, one dead cycle, 20 clearing cycles, MODE stored as 0); the end-code rule of R6 was removed after S2; the logic bench cases are not built yet | open: logic bench on signoff/pending |
 | R7 midscale DNL bench converted around the ideal transition | `adc_trim` moves VIN until a conversion gives 510 or 511 and fails otherwise; tests/test_adcmeas.py plants a 10 mV comparator offset (+/-) in a charge-level model of the conversion and checks that the search ends there. Where inputs under 0.5 LSB apart give 509 and 512 (codes 510 and 511 missing at that trim code, as at ff_85C_1v32 at code 8), the pair of trim codes moves away from that code (`pick_codes`; tests with widths of -1.7 to -2 LSB at one or more codes, and a pair that can't be found, which fails) | tests pass (`make test`) |
-| R8 CI time | seconds per transistor conversion and the CI time recorded in README | one conversion takes about 3 min (181 s alone, 182 s with all 8 cores busy); adc_trim's searches start from T512 as the first search placed it (67 conversions in the CI run of fa7c3bf, 83 in that of 0a661d4) and noise_table's operating points step at 5 ns (149 s a corner, was 560 s); the whole CI passed in 59 min 44 s on 79f6ad3 (adc_osr from 21.5 to 59.7 min): over 45 minutes, open as ci_time on signoff/pending |
+| R8 CI time | seconds per transistor conversion and the CI time recorded in README | one conversion about 140 s in the sign-off (227 MOS, 8 cores busy; 182 s with 248 MOS before); the whole CI passed in 26 min 21 s on a clean clone of 15a9fb9 (sign-off 1574 s, 201.0 CPU-minutes); see R14 |
 | R9 one trim step left 0.33 LSB | `trim_steps`: C1/C2 at all 16 codes, rows trim_step_min, trim_step_max, trim_monotonic at every corner | see README results table |
 | R10 three dead cycles per bit | slot table in rtl/sar_seq.sv; the phases of one whole-ADC frame on transistors read h by h against the slot table (docs/conversion.md); the logic bench's check of every pair of phases is not built yet | phases match the slot table in the one frame read; logic bench open on signoff/pending |
 | R11 a held copy of VG is not a reset | C2 reset through the op-amp in unity gain (phiR, phi6, phi3 with phiF open) in rtl/sar_seq.sv; `opamp_ug` (row opamp_pm_unity, >= 45 deg with C2 as load); `bit_cycle` | see README results table |
