@@ -128,10 +128,15 @@ offset in LSB, gain error in %): adc_dc at trim code 8, tt_27C_1v20: -1.0,
 ss_m40C_1v08 (13) -1.0, 0.00; ss_85C_1v08 (13) 0.0, 0.00; ff_85C_1v32 (1)
 -4.19, +0.13. Trim codes picked: 11 at tt, 13 at both slow corners, 1 at
 ff_85C_1v32 (code 8 there leaves codes 510 and 511 missing, code 511 read
--2.3 LSB wide from the strobes), 11 or 12 over the eight samples. The
-sixteen-frame run of MODE = 1 (`make adc_osr`) read a mean step of 0.75 LSB
-for a 0.5 LSB step of the input on the netlist of 79f6ad3; it has not been
-run on this one.
+-2.3 LSB wide from the strobes), 11 or 12 over the eight samples.
+
+The sixteen-frame run of MODE = 1 (`make adc_osr` at 9165fc1, tt_27C_1v20,
+schematic, outside CI; 45 min 52 s beside a CI run) converted eight times at
+500.25 LSB above VREFN and eight times at 500.75 LSB: codes 499 501 500 500
+501 500 501 500 | 501 501 500 501 501 501 501 501, means 500.250 and 500.875,
+a step of 0.625 LSB for the 0.5 LSB step of the input (project row 0.25 to
+0.75, met; 0.75 on the netlist of 79f6ad3). Nyquist mode can only give 0 or
+1 there: the residue carried on CF is what resolves the half LSB.
 
 ## Time
 
@@ -145,7 +150,11 @@ SIGNOFF OPEN, in 26 min 21 s; the sign-off took 1574 s (26 min 14 s) and
 `.ci/run`). The CPU budget is 180 CPU-minutes (review R14), so that a
 2-core machine stays inside CI's 120 minutes: it is missed by 21
 CPU-minutes, and open as ci_time on `signoff/pending`; the wall time is
-inside the 30 minutes of R14.
+inside the 30 minutes of R14. A second clean clone, of 9165fc1 (the same
+circuits and benches, with `make adc_osr` running beside it on a ninth
+thread), also passed SIGNOFF OPEN with the same figures, in 2007 s and
+230.4 CPU-minutes: the CPU time of a run grows when the machine is
+over-full, so the budget is read from a run with nothing beside it.
 
 Each bench in that run: its runs (corners and samples), the whole-ADC frames
 they simulate, and the seconds of its runs summed (each run's first to last

@@ -29,5 +29,5 @@ and its result. A result names the run that made it; "open" items are also on
 | R15 comparator threshold off at ff_85C_1v32 | `adc_dc` and `adc_trim` (corner runs) print fit_offset_lsb and fit_gain_err_pct; cmp_offset with the op-amp's output and the 20 ohm reference as source impedances is not built yet | offset and gain printed (README, datasheet to come); cmp_offset's variant open |
 | R16 style of headers | trimmed in analog/switches.spice and rtl/sar_seq.sv, the blocks touched in this change; the others when next touched | partly done |
 | R17 code 512's width | not built yet: adc_trim reads code 511 only | open |
-| R18 residue-carry bench measures 0/0 | `osr_carry`: MODE = 1, VIN 5 mV above 0.85 V, three frames at every corner, row osr_carry (at least 0.98). The judged fraction is (V3 - V2)/(R2 - R1) with Rn the residue at the end of frame n, which assumes nothing of frame 1; R18's (V3 - V2)/(V2 - V1) is printed beside it (carry_frac_r18). `make adc_osr` keeps the sixteen-frame run outside CI | see README results table |
+| R18 residue-carry bench measures 0/0 | `osr_carry`: MODE = 1, VIN 5 mV above 0.85 V, three frames at every corner, row osr_carry (at least 0.98). The judged fraction is (V3 - V2)/(R2 - R1) with Rn the residue at the end of frame n, which assumes nothing of frame 1; R18's (V3 - V2)/(V2 - V1) is printed beside it (carry_frac_r18). `make adc_osr` keeps the sixteen-frame run outside CI | see README results table; `make adc_osr` at 9165fc1: mean step 0.625 LSB for a 0.5 LSB input step (0.25 to 0.75) |
 | P1 the first share after reset is off (found by osr_carry) | frame 1 took 0.3 to 0.67 mV more off CF than frame 2: phi2's dummies, charged only while phi2 is closed, opened their first time from an unlifted gate. The first clearing cycle now closes phi2 (rtl/sar_seq.sv); osr_carry's d1_minus_d2_uv and carry_frac_r18 show it | fixed: D1 - D2 from +299 to -39.6 uV at tt_27C_1v20 (scratch run of this netlist, docs/failures.md); every corner in the README results table |
