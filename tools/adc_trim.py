@@ -43,7 +43,6 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
 SAMPLE = bool(os.environ.get("SIGNOFF_SEED", "").strip())
 FRAME = (12.25e-6, 76.25e-6)
 CODE_A = 8                    # the nominal trim code, the first of the line
-DC_CODES = [64, 320, 703, 960]
 NEED = ["v(eoc)", "v(strobe)", "v(xcore.vop)", "v(vrefm)", "v(vrefn)", "v(xcore.a)"] + [f"v(d{b})" for b in range(10)]
 _count = [0]
 RATIOS = {}
@@ -136,14 +135,7 @@ def midscale_width(trim, conv=None, tries=6, start=None):
             w = width_511(code, s)
             return w, t512_from(code, vin, w)
         if 384 <= code <= 509:
-            w_est = width_511_estimate(code, s)
-            if w_est < EST_MISSING_LSB:
-                err = MissingCodes(f"adc_trim: codes 510 and 511 missing at trim code {trim}: "
-                                   f"{vin:.7f} V gave {code}, whose strobes put code 511 "
-                                   f"{w_est:.3f} LSB wide")
-                err.t512 = t512_estimate(code, s, vin)
-                err.width = w_est
-                raise err
+            estimate(trim, vin, code, s)        # raises where 510 and 511 are missing
         if code < 510:
             lo = vin
         else:
@@ -174,16 +166,23 @@ def first_width(trim, conv=None, start=None):
         w = width_511(code, s)
         return w, t512_from(code, vin, w), True
     if 384 <= code <= 509:
-        w = width_511_estimate(code, s)
-        t = t512_estimate(code, s, vin)
-        if w < EST_MISSING_LSB:
-            err = MissingCodes(f"adc_trim: codes 510 and 511 missing at trim code {trim}: "
-                               f"{vin:.7f} V gave {code}, whose strobes put code 511 {w:.3f} LSB wide")
-            err.t512, err.width = t, w
-            raise err
-        return w, t, False
+        return (*estimate(trim, vin, code, s), False)
     w, t = midscale_width(trim, conv, start=vin + (510.5 - code) * LSB_V)
     return w, t, True
+
+
+def estimate(trim, vin, code, strobes):
+    """(width of code 511, T512) estimated from a conversion that gave 384 to
+    509 (width_511_estimate, t512_estimate); raises MissingCodes where the
+    width is under EST_MISSING_LSB (codes 510 and 511 both missing)."""
+    w = width_511_estimate(code, strobes)
+    t = t512_estimate(code, strobes, vin)
+    if w < EST_MISSING_LSB:
+        err = MissingCodes(f"adc_trim: codes 510 and 511 missing at trim code {trim}: "
+                           f"{vin:.7f} V gave {code}, whose strobes put code 511 {w:.3f} LSB wide")
+        err.t512, err.width = t, w
+        raise err
+    return w, t
 
 
 def t512_from(code, vin, width):
@@ -244,16 +243,16 @@ def pick_codes(width_at, first=CODE_A, step=STEP, lo=0, hi=15, first_at=None):
 
     width_at(code, start) is midscale_width at a code from a first input (None:
     the nominal centre); first_at(code, start), where given, serves the first
-    code's first look (first_width: width, T512 and whether exact). A higher code raises C1/C2 and narrows code 511. The
-    first code is the nominal one; where its codes 510 and 511 are missing,
-    code 511 is too narrow, and the first code moves `step` down until a width
-    is read. The second is second_code's; where its codes are missing (or
+    code's first look (first_width: width, T512 and whether exact). A higher
+    code raises C1/C2 and narrows code 511. The first code is the nominal one;
+    where its codes 510 and 511 are missing, code 511 is too narrow, and the
+    first code moves down (to the code that SLOPE picks from an estimated
+    width, else `step` codes) until a width is read. The second is second_code's; where its codes are missing (or
     were), it moves halfway back towards the first. A search that fails
     otherwise, or no code left, fails the bench (R7).
     """
     missing = []
     a, start = first, None
-    exact = True
     while True:
         try:
             if first_at is not None and a == first and not missing:
