@@ -2,20 +2,25 @@
 #   make            the main job: the sequencer RTL, then one whole-ADC run at
 #                   typical (adc_dc through signoff sim), printing its codes
 #   make test       the measurement code's tests
-#   make signoff    the whole sign-off (what CI runs)
+#   make signoff    the whole sign-off (what CI runs: every configuration in signoff/)
+#   make gds        the drawn blocks' layouts (layout/CELL.py -> build/gds/CELL.gds)
+#   make pngs       their pictures in docs/ (tools/layout_png.py)
 #   make BENCH      one bench at typical (CORNER=... for another corner)
 #   make crossings  each block's shortest bench at the crossings of the ranges
 SHELL := /bin/bash
 CONFIG ?= signoff/adc.toml
 CORNER ?= tt_27C_1v20
 JOBS ?= $(shell nproc)
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUTS := dac switches opamp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := adc_dc adc_trim osr_carry integ_step bit_cycle \
            opamp_ac opamp_ug bias_start vth_l switch_ron switch_stress \
            cmp_delay cmp_noise cmp_offset trim_steps noise_table
 
-.PHONY: all rtl test signoff crossings adc_osr clean $(BENCHES)
+.PHONY: all rtl gds netlists pngs test signoff crossings adc_osr clean $(BENCHES)
 
-all: rtl
+all: rtl gds netlists
 	signoff sim $(CONFIG) adc_dc --corner $(CORNER) --out build/sim/adc_dc -j 1
 
 rtl: build/rtl/sar_seq.vvp
@@ -24,13 +29,32 @@ build/rtl/sar_seq.vvp: rtl/sar_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
+gds: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	$(PYTHON_EXE) $<
+
+# The op-amp's and the switches' extracted netlists with their parallel fingers merged (the op-amp's 217
+# fingers as 14 MOS), which the whole-converter benches simulate (signoff/parts/*.toml, extracted): Magic's
+# own netlist from signoff extract, then tools/merge_fingers.py.
+MERGED := opamp switches
+netlists: $(MERGED:%=build/netlists/%.spice)
+
+build/netlists/%.spice: build/gds/%.gds analog/%.spice signoff/layout_%.toml tools/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/layout_$*.toml $*
+	python3 -m tools.merge_fingers build/extracted/$*.spice $@
+
+pngs: gds
+	for c in $(LAYOUTS); do python3 -m tools.layout_png build/gds/$$c.gds docs/layout_$$c.png || exit 1; done
+
 test:
 	python3 -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG) -j $(JOBS)
+signoff: rtl gds netlists
+	for c in $(CONFIGS); do signoff run $$c -j $(JOBS) || exit 1; done
 
-$(BENCHES): rtl
+$(BENCHES): rtl gds netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@ -j 1
 
 # The sixteen-frame run of MODE = 1 at typical, outside CI (extra/osr16.toml, about 40 minutes):

@@ -4,23 +4,27 @@
 * Budget (R9): 16 codes, each step 0.1% +- 0.02% of C1, monotonic, 1.6% range (-0.8% .. +0.7% about code 8).
 .subckt dac C1T A B VG F VREFN TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 * Unit Cu: cap_cmim 20.36u x 20.36u = 621.8 fF of area + 3.3 fF of edge (40 aF/um) = 625 fF; 10 pF = 16 Cu.
-* PLUS is the top plate (kit model note); the bottom plate and its substrate load sit on the driven node of each capacitor.
-* C1: 15 Cu from C1T (top) to VREFN (bottom); the trim array below adds 1 Cu at code 8 (ideal parts).
-XC1_01 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_02 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_03 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_04 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_05 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_06 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_07 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_08 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_09 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_10 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_11 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_12 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_13 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_14 C1T VREFN cap_cmim w=20.36u l=20.36u
-XC1_15 C1T VREFN cap_cmim w=20.36u l=20.36u
+* PLUS is the top plate (kit model note). C2's and CF's bottom plates, with their substrate load, sit on their driven nodes.
+* C1: 15 Cu from VREFN (top) to C1T (bottom); the trim array below adds 1 Cu at code 8 (ideal parts). C1T is the bottom
+* plate because it moves at every share and recharge: as a top plate in the interleaved array (layout/dac.py) it faced
+* B's and VG's top plates across the column gaps (70 fF to them, extracted); as a bottom plate it lies under its own
+* VREFN top plate, and its substrate and shield load (some 40 fF more on C1T) adds to C1 like any load there, which the
+* trim absorbs.
+XC1_01 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_02 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_03 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_04 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_05 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_06 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_07 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_08 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_09 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_10 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_11 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_12 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_13 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_14 VREFN C1T cap_cmim w=20.36u l=20.36u
+XC1_15 VREFN C1T cap_cmim w=20.36u l=20.36u
 * C2: 16 Cu, top plate on B (floats at the bottom-plate sampling instant), bottom plate on A (switched, driven).
 XC2_01 B A cap_cmim w=20.36u l=20.36u
 XC2_02 B A cap_cmim w=20.36u l=20.36u
@@ -59,8 +63,14 @@ XCF_16 VG F cap_cmim w=20.36u l=20.36u
 * 1 Cu + 2 Ct to VREFN and 15 switched units Ct = Cu/40 (cap_cmim 3.175u x 3.175u = 15.12 fF + 0.51 fF of edge = 15.63 fF).
 * Ceff = Cb*Cx/(Cb+Cx); at code 8 Cx = 1 Cu + 10 Ct = 1.25 Cu, Ceff = 1 Cu. Step = Ct*Cb^2/(Cb+Cx)^2 = 0.64 Ct = 10.0 fF
 * = 0.100% of C1 at code 8; Cb+Cx = 250 Ct keeps steps within 0.095% (code 14-15) .. 0.106% (code 0-1) with ideal parts,
-* 0.090% .. 0.102% with the switch junctions and the estimated loads below (trim_steps, four corners). Units of Cu's size
-* on the switches would need Cb+Cx >= 127 units (80 pF) for the same linearity: Cb and Cfix are Cu units, the 15 switched ones Cu/40.
+* 0.090% .. 0.102% with the switch junctions and the estimated loads (trim_steps, four corners, before the layout).
+* Extracted layout (layout/dac.py; trim_steps with the dac's layout key, tt_27C_1v20, ss_m40C_1v08, ff_85C_1v32): steps
+* 0.091% .. 0.108%, monotonic, on the first drawing and again on the second (C1T on C1's bottom plates, shields);
+* with 8 fixed-seed mismatch samples at each of those corners 0.091% .. 0.110% (first drawing; not rerun on the second).
+* The second drawing's C1T load moves C1's share over A's load at code 8 from +0.63% to +0.90% at tt_27C_1v20
+* (ratio_share_c8_pct; +0.82% at ss_m40C_1v08, +1.00% at ff_85C_1v32), against the trim's -0.8% below code 8.
+* Units of Cu's size on the switches would need Cb+Cx >= 127 units (80 pF) for the same linearity: Cb and Cfix are Cu
+* units, the 15 switched ones Cu/40.
 XCB_1 x C1T cap_cmim w=20.36u l=20.36u
 XCB_2 x C1T cap_cmim w=20.36u l=20.36u
 XCB_3 x C1T cap_cmim w=20.36u l=20.36u
@@ -94,21 +104,8 @@ XS3 t3 TRIM3 VREFN VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
 * x keeper: an off NMOS (gate at VSS, Vgs = -0.25 V) whose leakage gives the capacitor-only node x its DC level (VREFN);
 * its subthreshold conductance (nS-scale at most) is small against 2*pi*f*(Cb + Cx) = 2.5 uS at 100 kHz.
 XK x VSS VREFN VSS sg13_lv_nmos w=0.15u l=0.13u
-* Estimated wire and plate loads (kit magic extraction tech: Metal5, the MIM bottom plate, 7.136 aF/um2 and 27.5 aF/um to
-* substrate). A 4 x 4 array of Cu bottom plates at 22 um pitch: 7700 um2 -> 55 fF, 350 um of edge -> 10 fF.
-XPA A VSS cparasitic c=65f
-XPF F VSS cparasitic c=65f
-XPR VREFN VSS cparasitic c=65f
-* C1T: Cb bottom plates (5 Cu: 2400 um2 -> 17 fF, 150 um of edge -> 4 fF) + 100 um of top-plate route to the switches, 10 fF.
-XPC C1T VSS cparasitic c=31f
-* B, VG: 100 um of top-plate route each (about 0.1 fF/um with neighbours).
-XPB B VSS cparasitic c=10f
-XPG VG VSS cparasitic c=10f
-* x: 50 um of top-plate route across the trim array.
-XPX x VSS cparasitic c=5f
-* tk: 0.36 fF a Ct bottom plate (17.6 um2 at 7.1 aF/um2 + half of 16.8 um of edge at 27.5 aF/um), times 2^k.
-XPT0 t0 VSS cparasitic c=0.36f
-XPT1 t1 VSS cparasitic c=0.72f
-XPT2 t2 VSS cparasitic c=1.44f
-XPT3 t3 VSS cparasitic c=2.88f
+* Wire and plate loads: none here. The estimates that stood here (A, F, VREFN 65 fF; C1T 31 fF; B, VG 10 fF; x 5 fF;
+* t0..t3 0.36..2.88 fF) were removed when the block was drawn (layout/dac.py): the extraction of build/gds/dac.gds
+* (signoff/layout_dac.toml) gives them now, to the benches of a configuration whose dac entry has the layout key; a
+* bench that simulates this schematic sees no wire or plate load.
 .ends dac

@@ -44,7 +44,10 @@ XM6 OUT X   VDD VDD sg13_lv_pmos w=240u l=1u ng=24
 *     VOP (X rising) drives M7 beyond its quiescent current: the sink is class AB on transients.
 XM7 OUT G7 VSS VSS sg13_lv_nmos w=124u l=2u ng=31
 XCB X G7 cap_cmim w=36.5u l=36.5u
-XRB G7 VBN VSS rhigh w=0.5u l=340u
+* XRB: drawn bent into ten stripes (b = 9) of 33.39u: the model's leff = 10 x 33.39u + 9 bends
+*      (2 weff/kappa + ps = 0.677u each) = 340.0u, the straight 340u of the schematic before the
+*      layout, so its resistance is unchanged (layout/opamp.py).
+XRB G7 VBN VSS rhigh w=0.5u l=33.39u b=9 ps=0.18u
 * Cc: 5 pF Miller cap, cap_cmim 57.74u x 57.74u = 3334 um2 x 1.5 fF/um2: opamp_ac gbw_mhz 18.5 at
 *     ss_m40C_1v08 with Cc at +10%; 6 pF missed 15 MHz within the 172 uA (docs/failures.md, op-amp). Its
 *     sampled noise 2kT/(beta*Cc) is ~66 uV at 85 C, beta 0.45 (hand estimate; .noise gives the figure).
@@ -54,8 +57,6 @@ XCC OUT Z cap_cmim w=57.74u l=57.74u
 *     pair). A larger Rz puts a pole-zero doublet under the loop's crossover and slows the
 *     integrator's settling (docs/failures.md, op-amp).
 XRZ Z X VSS rppd w=1u l=9.5u
-* Wire loads (estimates): X ~40 um of metal 2 at 0.1 fF/um; TAIL ~30 um; OUT ~60 um inside the cell.
-XCWX X VSS cparasitic c=4f
-XCWT TAIL VSS cparasitic c=3f
-XCWO OUT VSS cparasitic c=6f
+* Wire loads: the estimates that stood here (X 4 fF, TAIL 3 fF, OUT 6 fF) are removed; the
+* extraction of layout/opamp.py gives them now (signoff/layout_opamp.toml).
 .ends opamp

@@ -169,6 +169,12 @@ XMPHF p_f d_f VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMGCF g_f VDD q_f VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMGDF q_f b_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCBF  y_f x_f cap_cmim w=6.8u l=6.8u
+* F to VOP: F floats from the trail's opening to phiR's at h21, and phiR's closing takes VOP from the residue to VG
+* meanwhile, so each fF between F and VOP moves CF by 1e-4 of the residue a slot (bit_cycle at tt_27C_1v20, extracted
+* block: the first drawing's 18.6 fF gave -2.0e-3 of VOP - VREFM, 191.8 / 198.0 uV kept / stepped). The layout keeps
+* F's wiring apart (layout/switches.py, QUIET): 5.2 fF left, about 3 fF of it the source and drain strips of phiF and
+* the trail (30 um), 53.8 / 61.3 uV at tt_27C_1v20 and 70.0 / 91.7 uV at ff_85C_1v32. The dummies stand as tuned:
+* with F-VOP deleted from an extraction of the shielded layout the same run gave 2.7 / 12.0 uV
 * the main's charge on F's side, what its dummy leaves, leaves through the trailing switch (phiF trail, below), which
 * opens about 170 ns later (delay RC), while the op-amp, the trail and CF settle the kick out. Only the trail's charge,
 * a third of the main's, stays on F; its own dummy (below) takes that back.
@@ -195,7 +201,9 @@ XMPFT F b_t VOP VDD sg13_lv_pmos w=5u l=0.13u ng=1
 * and phiR (h15) follow at 250 ns
 XNIDA n_t PF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPIDA n_t PF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XRDT  n_t r_t VSS rppd w=0.5u l=384u
+* rppd drawn in 16 stripes (15 bends) so that it stands 24 um tall beside the trail: the PCell's l per stripe, with
+* b and ps as drawn; the model's length (b+1)*l + b*(2*weff/kappa + ps) = 384.0 um, the 200 kohm of one 384 um stripe
+XRDT  n_t r_t VSS rppd w=0.5u l=23.32u b=15 ps=0.18u
 XCDT  r_t VSS cap_cmim w=25.8u l=25.8u
 XNITS m_t r_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPITS m_t r_t VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -277,18 +285,7 @@ XJP1 C1T VDD C1T VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
 * their coupling into F dominates (docs/failures.md, switches)
 XLPF VSS F VSS F sg13_lv_pmos w=4u l=0.13u ng=1
 *
-* ---- estimated wire loads ------------------------------------------------------------------------------------------
-* A and C1T: equal 150 um runs of Metal2 from the switch column to the DAC array at about 0.1 fF/um
-XWA   A   VSS cparasitic c=15f
-XWC1T C1T VSS cparasitic c=15f
-* B, VG, F, VOP: about 100 um each to the DAC and the op-amp
-XWB   B   VSS cparasitic c=10f
-XWVG  VG  VSS cparasitic c=10f
-XWF   F   VSS cparasitic c=10f
-XWVOP VOP VSS cparasitic c=10f
-* lifted gates of the 7u switches: about 20 um from Cb to the gate, and Cb's top-plate fringe
-XWGM g_m VSS cparasitic c=3f
-XWG2 g_2 VSS cparasitic c=3f
-XWG6 g_6 VSS cparasitic c=3f
-XWGF g_f VSS cparasitic c=3f
+* ---- wire and plate loads ------------------------------------------------------------------------------------
+* None here: the block is drawn (layout/switches.py) and signoff's extraction gives them. The estimates that stood here
+* were A, C1T 15 fF; B, VG, F, VOP 10 fF; g_m g_2 g_6 g_f 3 fF.
 .ends switches

@@ -25,10 +25,12 @@ noise_table: input-referred noise of one Nyquist conversion, event by event (R4)
 *             comparator's integration, sinc^2(pi f Tint), Tint = 14.1 ns (the shortest, ff_85C_1v32, from the
 *             comparator's cmp_noise runs); the unweighted figure to 10 GHz is printed for comparison only:
 *             VOP's wide-band noise has not converged there (stmraw_tail_pct, about 25%)
-*   cmp       the comparator: 40 uV, the limit of row cmp_noise, which cmp_noise holds at every corner (24-32 uV
-*             there, an estimate from .noise); typed in, not simulated here
+*   cmp       the comparator's integrating phase (a second, isolated instance, taken as bench cmp_noise takes it),
+*             input-referred, weighted by sinc^2(pi f Tint) with the same Tint, from 10 kHz
 * Count of one conversion: sample + cfreset + c1/3 + MSB slot (transfer or stepback, even odds)
 *   + 9 x (c2reset + share or stepback, even odds) = 21.3 kT/C-like events, + strobe + cmp (docs/noise.md).
+* The two parts (R12): n_cf_uv, the charge put on CF (every event above but strobe and cmp), and n_decision_uv, the
+* noise of each decision (strobe and cmp), which moves a decision but leaves no charge on CF.
 * STROBE low (comparator in reset, its inputs a gate load); Q drives one logic input.
 * Source resistors are noiseless: the input's and the bench reference's noise are not the macro's. Sparse
 * solver (KLU breaks .noise). Temperature: the corner's.
@@ -98,6 +100,27 @@ RKA vk xcore.a 1e7 noisy=0
 RKC vk xcore.c1t 1e7 noisy=0
 RKB vrefm xcore.b 1e12 noisy=0
 RKF xcore.vg xcore.f 1e7 noisy=0
+* comparator: a second instance in its integrating phase, as bench cmp_noise takes it (CLK high; p/n held 0.25 V
+* below VDD and xp/xn at VDD through noiseless 1 ohm; output the held current difference), on its own supply and
+* reference so that it is isolated from xcore; inputs at VREFM through noiseless 500 ohm, VCNP the input source
+VDDC vddc 0 {vdd}
+VCNR cnr 0 {vrefm}
+RCNN cnr cnn 500 noisy=0
+VCNP cnp_s 0 {vrefm} ac 1
+RCNP cnp_s cnp 500 noisy=0
+VCNK cnk 0 {vdd}
+XCN cnp cnn cnk cnq vddc 0 comparator
+XCLN cnld cnq 0 0 sg13_lv_nmos w=0.42u l=0.13u
+XCLP cnld cnq vddc vddc sg13_lv_pmos w=0.42u l=0.13u
+VCHP chp 0 {vdd-0.25}
+VCHN chn 0 {vdd-0.25}
+VCHX chx 0 {vdd}
+RCHP chp xcn.p 1 noisy=0
+RCHN chn xcn.n 1 noisy=0
+RCHXP chx xcn.xp 1 noisy=0
+RCHXN chx xcn.xn 1 noisy=0
+HCNP cno1 0 VCHP 1
+HCNN cno cno1 VCHN -1
 * reference kT/C: a plain resistor and an rppd resistor each with 1 pF (rppd noise check; kT at the corner)
 RRF rf 0 10k
 CRF rf 0 1p
@@ -649,6 +672,46 @@ let rms = sqrt(acc)*1e6
 set stsraw = "$&rms"
 set tail_stsraw = "$&tailp"
 echo "stsraw_tail_pct = $&tailp"
+* -- cmp: the comparator's integrating phase, input-referred to VCNP, weighted by sinc^2(pi f Tint) from 10 kHz
+* (slower noise is offset drift over a conversion), as bench cmp_noise takes it, with Tint the bench's 14.1 ns
+alterparam s1=1
+alterparam s2=0
+alterparam s3=0
+alterparam s4=1
+alterparam s6=1
+alterparam sm=0
+alterparam sr=1
+alterparam sf=1
+alterparam vin_v=0.55
+reset
+destroy all
+optran 0 0 0 5n 10u 0
+noise v(cno) vcnp dec 20 1k 10g
+setplot noise1
+strcmp nzok $curplot noise1
+if $nzok <> 0
+  echo "error: event cmp did not run (operating point or noise analysis failed)"
+  quit 1
+end
+let f = frequency
+let s = inoise_spectrum^2
+let n = length(f)
+let tint = $tintv
+let w = (sin(pi*f*tint)/(pi*f*tint))^2
+let g = s*w
+let acc = 0
+let k = 0
+while k < n - 1
+  if f[k] >= 10k
+    let acc = acc + 0.5*(g[k] + g[k+1])*(f[k+1] - f[k])
+  end
+  let k = k + 1
+end
+let tailp = 100*g[n-1]*f[n-1]/acc
+let rms = sqrt(acc)*1e6
+set cmpn = "$&rms"
+set tail_cmpn = "$&tailp"
+echo "cmp_tail_pct = $&tailp"
 * -- reference kT/C of 1 pF through a plain resistor
 alterparam s1=1
 alterparam s2=0
@@ -741,15 +804,17 @@ let nc2r = $c2r
 let nsha = $sha
 let nstr = max($stm, $sts)
 let nstrraw = max($stmraw, $stsraw)
-let ncmp = 40
+let ncmp = $cmpn
 let ktc10 = $refr/sqrt(10)
 let rppd_ratio = $refp/$refr
 let thermal2 = nsamp^2 + ncfr^2 + nc1^2/3 + 0.5*(ntra^2 + nstb^2) + 9*(nc2r^2 + 0.5*nsha^2 + 0.5*nstb^2)
+let ncf = sqrt(thermal2)
+let ndec = sqrt(nstr^2 + ncmp^2)
 let ntot = sqrt(thermal2 + nstr^2 + ncmp^2)
 let events = thermal2/ktc10^2
 let nq = 0.289*586
 let snr = 20*log10(0.150/(sqrt(ntot^2 + nq^2)*1e-6))
-let tailmax = max(max(max($tail_samp0, $tail_samp1), max($tail_samp2, $tail_c1)), max(max($tail_cfr, $tail_tra), max(max($tail_stb, $tail_c2r), max($tail_sha, max($tail_stm, $tail_sts)))))
+let tailmax = max(max(max(max($tail_samp0, $tail_samp1), max($tail_samp2, $tail_c1)), max(max($tail_cfr, $tail_tra), max(max($tail_stb, $tail_c2r), max($tail_sha, max($tail_stm, $tail_sts))))), $tail_cmpn)
 echo "noise table: estimates from .noise (ngspice has no periodic noise analysis), input-referred rms, uV"
 echo "n_sample_vin025_uv = $samp0"
 echo "n_sample_vin055_uv = $samp1"
@@ -766,6 +831,8 @@ echo "n_opamp_strobe_bits_uv = $sts"
 echo "n_opamp_strobe_unweighted_uv = $&nstrraw"
 echo "n_opamp_strobe_uv = $&nstr"
 echo "n_cmp_uv = $&ncmp"
+echo "n_cf_uv = $&ncf"
+echo "n_decision_uv = $&ndec"
 echo "ktc_10pf_uv = $&ktc10"
 echo "rppd_noise_ratio = $&rppd_ratio"
 echo "thermal_count = 21.33"

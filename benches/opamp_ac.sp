@@ -36,12 +36,17 @@ XCWG vg 0 cparasitic c=50f
 XCWO vol 0 cparasitic c=20f
 * comparator input (next stage): estimate 20 fF until analog/comparator.spice is in the bench.
 XCMP vol 0 cparasitic c=20f
+* tail margin: M5's Vdsat from a replica of one of its fingers (4u/2u) at M5's operating point, gate on VBN, drain
+* held at the tail's voltage by a probe (EREP draws nothing from the op-amp), source at 0. M5's own instance is not
+* addressable in an extracted netlist, where its 78 fingers are separate, renumbered devices.
+XREP drep vbn 0 0 sg13_lv_nmos w=4u l=2u
+EREP drep 0 xop.tail 0 1
 .control
 set num_threads=1
 op
 let idd = -i(vdds)*1e6
 let tailv = v(xop.tail)
-let vdsat = @n.xop.xm5.nsg13_lv_nmos[vdss]
+let vdsat = @n.xrep.nsg13_lv_nmos[vdss]
 let tmarg = (tailv - vdsat)*1e3
 print tailv vdsat v(vop) v(vg) v(xop.x) v(vbn)
 * run 1: voltage injection

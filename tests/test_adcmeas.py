@@ -651,3 +651,86 @@ def test_run_deck_fails_when_ngspice_fails(tmp_path, monkeypatch):
     stand_in_ngspice(tmp_path, monkeypatch, fails=True)
     with pytest.raises(SystemExit):
         adc_trim.run_deck("conv01", "t", "", "body.inc")
+
+
+def sar_strobes_ks(x_lsb, keep_lsb, step_lsb, scale=1.0):
+    """sar_strobes with a charge that depends on the decision: keep_lsb after a
+    kept slot's strobe, step_lsb after a stepped-back one."""
+    r, code, s = x_lsb, 0, []
+    for k in range(10):
+        v = r if k == 0 else r - scale * 512 / 2 ** k
+        s.append(v)
+        bit = v >= 0
+        code = (code << 1) | bit
+        if k == 0:
+            r = v if bit else v + 512
+        elif bit:
+            r = v
+        r += keep_lsb if bit else step_lsb
+    return code, np.array(s)
+
+
+@pytest.mark.parametrize("keep,step", [(0.04, 0.02), (0.02, 0.04)])
+def test_width_512_reads_the_charge_of_every_slot(keep, step):
+    # R17: code 512 is 1 - (e_k + 8 e_s) wide, code 511 1 + e_s + 8 e_k; swapping the two errors tells them apart
+    for x in (0.5, 1.5 - 9 * max(keep, step)):
+        code, s = sar_strobes_ks(x, keep, step)
+        assert code in (512, 513)
+        assert C.width_512(code, s * C.LSB_V) == pytest.approx(1 - (keep + 8 * step), abs=1e-9)
+    code, s = sar_strobes_ks(-0.5, keep, step)
+    assert code == 511
+    assert C.width_511(code, s * C.LSB_V) == pytest.approx(1 + step + 8 * keep, abs=1e-9)
+
+
+def test_width_512_needs_its_codes_and_ten_strobes():
+    code, s = sar_strobes_ks(0.5, 0.0, 0.0)
+    assert C.width_512(code, s * C.LSB_V) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        C.width_512(511, s * C.LSB_V)
+    with pytest.raises(ValueError):
+        C.width_512(512, s[:9] * C.LSB_V)
+
+
+def ks_conv(offset_v, keep_v, step_v, scale=1.0, calls=None):
+    def conv(vin, trim):
+        if calls is not None:
+            calls.append(vin)
+        x = (vin - 0.55 - offset_v) / C.LSB_V
+        code, s = sar_strobes_ks(x, keep_v / C.LSB_V, step_v / C.LSB_V, scale)
+        return code, s * C.LSB_V + offset_v
+    return conv
+
+
+@pytest.mark.parametrize("offset_mv", [4.4, -3.1, 0.0])
+def test_trimmed_511_leaves_512_short(offset_mv):
+    # 30 uV planted in every slot; C1/C2 (scale) set so that code 511 reads 1.00 LSB, as a trim leaves it:
+    # code 512 still reads 1 - 9 x 0.051 = 0.54 LSB, and the midscale DNL is 0.46 LSB, not 0
+    e = 30e-6
+    d = e / C.LSB_V
+    scale = 1.0 + 9 * d / 511            # bits 2..10 (511 LSB in all) long by the charge of nine slots
+    conv = ks_conv(offset_mv * 1e-3, e, e, scale)
+    w511, t512 = adc_trim.midscale_width(8, conv)
+    assert w511 == pytest.approx(1.0, abs=0.01)
+    calls = []
+    w512 = adc_trim.width_512_at(8, t512, ks_conv(offset_mv * 1e-3, e, e, scale, calls))
+    assert w512 == pytest.approx(1 - 9 * d, abs=0.01)
+    assert len(calls) <= 3
+    assert adc_trim.dnl_mid(w511, w512) == pytest.approx(9 * d, abs=0.01)
+
+
+def test_dnl_mid_is_the_worse_in_both_orders():
+    assert adc_trim.dnl_mid(1.1, 0.6) == pytest.approx(0.4)
+    assert adc_trim.dnl_mid(0.6, 1.1) == pytest.approx(0.4)
+    assert adc_trim.dnl_mid(1.3, 1.0) == pytest.approx(0.3)
+
+
+def test_width_512_search_fails_when_512_and_513_are_missing():
+    def conv(vin, trim):          # codes 512 and 513 missing: 511 below T, 514 above
+        return (511 if vin < 0.55 else 514), np.zeros(10)
+    with pytest.raises(adc_trim.MissingCodes):
+        adc_trim.width_512_at(8, 0.5499, conv)
+
+    def below(vin, trim):
+        return 300, np.zeros(10)
+    with pytest.raises(adc_trim.SearchError):
+        adc_trim.width_512_at(8, 0.55, below)

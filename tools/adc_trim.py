@@ -20,9 +20,15 @@ needed. The width at the trim code that dnl_mid_lsb reports always comes from
 a conversion that gave 510 or 511. The later searches start from T512 as the
 earlier ones placed it (t512_from, t512_estimate, start_for).
 
+At the trim code, the width of code 512 comes from one conversion that gives
+512 or 513 (codes.width_512, width_512_at): T513 is decided at the last slot
+after the kept MSB and eight stepped-back slots, so the charge of every slot
+shows in code 512, which the trim does not move (R17).
+
 Prints: w_cA_lsb and w_cB_lsb for the two codes, trim_best, trim_code,
-dnl_mid_untrimmed_lsb (at code 8, where codes 510 and 511 are there),
-dnl_mid_lsb and, in corner runs, code_N, fit_offset_lsb, fit_gain_err_pct and
+dnl_mid_untrimmed_lsb (code 511 at code 8, where codes 510 and 511 are there),
+w_trimmed_lsb and w512_trimmed_lsb, dnl_mid_511_lsb, dnl_mid_512_lsb,
+dnl_mid_lsb (the worse of the two) and, in corner runs, code_N, fit_offset_lsb, fit_gain_err_pct and
 err_lsb. Exits non-zero when a simulation fails or a record is missing.
 """
 import os
@@ -31,7 +37,7 @@ import sys
 
 from tools import adc_dc_post
 from tools.adcmeas.codes import (LSB_V, code_centre_v, decode, share_ratio, strobe_values,
-                                 t512_estimate, trim_code, width_511, width_511_estimate)
+                                 t512_estimate, trim_code, width_511, width_511_estimate, width_512)
 from tools.adcmeas.wave import read_wrdata
 
 # stop time of the tran in benches/adc_conv.inc: a shorter record is a run that stopped
@@ -151,6 +157,33 @@ def midscale_width(trim, conv=None, tries=6, start=None):
         err.width = None
         raise err
     raise SearchError(f"adc_trim: no input gave code 510 or 511 at trim code {trim}")
+
+
+def width_512_at(trim, t512, conv=None, tries=6):
+    """Width of code 512 at a trim code, in LSB (R17), from a conversion that
+    gives 512 or 513 (width_512), starting 1 LSB above T512 (the centre of
+    codes 512 and 513 when 512 is 1 LSB wide) and moving as midscale_width
+    does. Raises MissingCodes where the bracket closed under MISSING_GAP_LSB
+    without either code, SearchError where it did not close."""
+    conv = conv or convert
+    vin = t512 + LSB_V
+    lo = hi = None                  # inputs known to give <= 511 and >= 514
+    for _ in range(tries):
+        code, s = conv(vin, trim)
+        if code in (512, 513):
+            return width_512(code, s)
+        if code < 512:
+            lo = vin
+        else:
+            hi = vin
+        if lo is not None and hi is not None:
+            vin = 0.5 * (lo + hi)
+        else:
+            vin += (512.5 - code) * LSB_V
+    if lo is not None and hi is not None and 0 < hi - lo < MISSING_GAP_LSB * LSB_V:
+        raise MissingCodes(f"adc_trim: codes 512 and 513 missing at trim code {trim}: "
+                           f"{lo:.7f} V gave 511 or less and {hi:.7f} V gave 514 or more")
+    raise SearchError(f"adc_trim: no input gave code 512 or 513 at trim code {trim}")
 
 
 def first_width(trim, conv=None, start=None):
@@ -287,6 +320,11 @@ def pick_codes(width_at, first=CODE_A, step=STEP, lo=0, hi=15, first_at=None):
     return [(a, w_a, t_a), (b, w_b, t_b)], missing, exact
 
 
+def dnl_mid(w511, w512):
+    """Midscale DNL (LSB): the worse of codes 511 and 512 (R17)."""
+    return max(abs(w511 - 1.0), abs(w512 - 1.0))
+
+
 def main():
     if not VDD > 0:
         sys.exit("adc_trim: SIGNOFF_VDD is not set")
@@ -307,13 +345,21 @@ def main():
     print(f"trim_slope_lsb = {slope:.4f}")
     print(f"trim_code = {code}")
     measured = {code_a: w_a, code_b: w_b} if exact_a else {code_b: w_b}
+    t512 = {code_a: t_a, code_b: t_b}
     if code in measured:
         # the same netlist at the same inputs gives the same conversions
         print(f"# trim code {code} was one of the two measured: its width is reused")
         w_t = measured[code]
     else:
-        w_t, _ = midscale_width(code, start=start_for(0.5 * (t_a + t_b), 1.0))
+        w_t, t512[code] = midscale_width(code, start=start_for(0.5 * (t_a + t_b), 1.0))
     print(f"w_trimmed_lsb = {w_t:.4f}")
+    try:
+        w512 = width_512_at(code, t512.get(code, 0.5 * (t_a + t_b)))
+        print(f"w512_trimmed_lsb = {w512:.4f}")
+        dnl512 = abs(w512 - 1.0)
+    except MissingCodes as err:
+        print(f"# {err}: code 512 is narrower than 0, its DNL at least 1 LSB, printed as 1")
+        dnl512 = 1.0
     if CODE_A in measured:
         print(f"dnl_mid_untrimmed_lsb = {abs(measured[CODE_A] - 1.0):.4f}")
     elif code_a == CODE_A:
@@ -322,7 +368,9 @@ def main():
     else:
         # no width to print: code 511 at the nominal code is narrower than 0
         print(f"# dnl_mid_untrimmed_lsb: not printed, codes 510 and 511 missing at trim code {CODE_A}")
-    print(f"dnl_mid_lsb = {abs(w_t - 1.0):.4f}")
+    print(f"dnl_mid_511_lsb = {abs(w_t - 1.0):.4f}")
+    print(f"dnl_mid_512_lsb = {dnl512:.4f}")
+    print(f"dnl_mid_lsb = {dnl_mid(w_t, 1.0 + dnl512):.4f}")
     if not SAMPLE:
         adc_dc_post.report(dc_codes(code))
     for trim, r in sorted(RATIOS.items()):

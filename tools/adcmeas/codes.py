@@ -86,6 +86,25 @@ def width_511(code, strobes):
     return float((s[-1] - s[0]) / LSB_V)
 
 
+def width_512(code, strobes):
+    """Width of code 512 in LSB from one conversion that gave 512 or 513 (R17).
+
+    Such a conversion's MSB strobe compares VIN with T512 and its last strobe
+    compares VIN with T513, after the kept MSB slot and eight stepped-back
+    slots, whose charge sits in T513. So T513 - T512 is the MSB strobe value
+    less the last, whatever the comparator's offset. Where each slot leaves a
+    charge e_k (kept) or e_s (stepped back) on the residue, code 512 reads
+    1 - (e_k + 8 e_s) wide and code 511 (width_511) 1 + e_s + 8 e_k: a trim that
+    widens or narrows 511 leaves 512 where it is.
+    """
+    if code not in (512, 513):
+        raise ValueError(f"code 512 or 513 needed, conversion gave {code}")
+    s = np.asarray(strobes, dtype=float)
+    if s.size != BITS:
+        raise ValueError(f"{s.size} strobes in the conversion, {BITS} expected")
+    return float((s[0] - s[-1]) / LSB_V)
+
+
 def trim_code(code_a, width_a, code_b, width_b, lo=0, hi=15):
     """Trim code whose midscale width is nearest 1 LSB, by a line through two codes."""
     if code_a == code_b:

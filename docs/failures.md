@@ -215,6 +215,89 @@ Figures are from schematic simulations (no layout yet); each names its bench and
   switches.spice, 172 MOS in the block, 227 in the converter); bit_cycle keep / step at ss_m40C_1v08 16.6 / 15.6,
   ss_85C_1v08 45.1 / 2.4, ff_85C_1v32 67.6 / 42.8 uV, against 20.4 / 7.6, 47.5 / 6.1, 66.5 / 46.9 before.
 
+## Noise (R12): attempts at the two parts
+
+noise_table now prints the two parts of R12: `n_cf_uv`, the charge put on CF (sampling, CF reset, C1, transfers,
+shares, step-backs, nine C2 resets), and `n_decision_uv` (the op-amp at the strobe and the comparator), rows
+noise_cf (at most 150 uV) and noise_decision (at most 30 uV). The comparator's part is simulated in the same bench
+(a second, isolated comparator in its integrating phase, as cmp_noise takes it), where 40 uV, the limit of row
+cmp_noise, was typed in before. Every figure is an estimate from .noise, schematic, `signoff sim ... noise_table`
+(run folders build/nz/, build/nscratch/ax/, not committed); each attempt is a scratch copy of one block or deck.
+
+| run | n_cf_uv tt / ff_85C_1v32 | n_decision_uv tt / ff | its parts |
+|---|---|---|---|
+| as built (this netlist) | 195.1 / 239.7 | 78.4 / 89.4 | C2 reset 47.6 / 59.2 each (nine a conversion); op-amp at the strobe 73.2 / 83.5; comparator 28.0 / 31.9 |
+| 1: low-pass ahead of the comparator, 2.25 kohm rppd and 40 pF cmim (1.25 us of share before the strobe is 14 tau) | 174.4 / 207.4 | 39.1 / 44.5 | strobe 27.3 / 31.0 (with the filter's own kT/C, 11 uV at 85 C); C2 reset 43.5 / 52.2: the RC on VOP loads the op-amp's output and narrows its noise band |
+| 2: comparator integration capacitors 3 -> 6 pF | - | comparator 24.5 at ff_85C_1v32 (Tint 25.6 ns) | cmp_delay 61.8 ns at ss_m40C_1v08 against its 50 ns limit: out |
+| 3: Cc 5 -> 7.5 pF | 178.9 / 216.4 | 71.5 / 80.6 | C2 reset 43.0 / 52.4; opamp_ac gbw 16.6 MHz at ss_m40C_1v08 (row 15 MHz; 18.5 with 5 pF) |
+| 4: attempts 1 and 3 together | 160.5 / 189.4 | 38.6 / 43.9 | C2 reset 39.4 / 46.8 |
+
+Analysis. n_cf is the sum of 21.3 events, of which the nine bit slots' C2 reset and share or step-back carry
+the op-amp's noise: each C2 reset is about kT/Cc times the op-amp's excess factor (about 2.7: the PMOS mirror
+and the cascodes beside the pair), 43 to 59 uV, where kT/C of 10 pF is 20 to 22 uV. Reaching 150 uV at
+ff_85C_1v32 needs each slot's events near 40 uV rms together, about half their power: Cc about twice (10 pF)
+with the pair's gm twice to keep GBW, which the 172 uA op-amp budget (power_typical) does not hold, or fewer
+events that carry op-amp noise (the architecture's count). n_decision: the comparator alone is 28 to 32 uV, and
+at 6 pF its capacitors broke cmp_delay (4 pF, about 27 uV at ff_85C_1v32 by the 1/C law, was not run); the op-amp's part falls to 27 to 31 uV behind a 40 pF low-pass,
+whose own kT/C (11 uV) and the op-amp's density leave it there. Both rows stay unmet and listed, with the
+best figures of attempt 4 as the path: the low-pass (1) is the largest single step and costs no power; it is not
+in the macro yet because every whole-ADC row would have to be rerun with it.
+
+## Layout: design failures
+
+Figures from `signoff extract` (Magic, capacitance only) and from scratch runs of the benches on the extracted
+netlists (`signoff sim`, tt_27C_1v20 unless named).
+
+- **Whole-converter run twice as slow on the extracted op-amp.** Magic writes every finger as a device: the
+  op-amp's 13 MOS became 217, and bit_cycle took 313 s against about 150 s. Fix: the benches simulate the
+  extraction with its parallel fingers merged (tools/merge_fingers.py, `make netlists`: 217 fingers as 14 MOS,
+  widths, finger counts and junction areas summed; signoff's `extracted` key, which checks the netlist against
+  the schematic): 162 s.
+- **opamp_ac could not run on the extracted op-amp.** It read the tail's Vdsat from `@n.xop.xm5...`, and the
+  extraction renames and splits M5. Fix: a replica finger of M5 in the bench (gate on VBN, drain held at the
+  tail's voltage by a probe); tail_margin_mv unchanged on the schematic (151.0 mV at ss_m40C_1v08).
+- **Op-amp: Metal1 0.20 um beside wide lines.** tools/layout_rules.py found two places, at the cascode
+  dummies' notches, where 0.2 um of space ran 1.12 um beside lines wider than 0.3 um; the kit's deck passed
+  them. Fix: the notches redrawn (wide_space_errors 0).
+- **Switches: lifted gates slowed by their wiring.** In the first drawing each lifted gate (g_*, e_*) ran
+  through three channels and took 13 to 28 fF, and the b_*/d_* drive spines ran side by side (18 fF between
+  them): phi2's Ron rose to 1,995 ohm and phi4's to 225 kohm at ss_m40C_1v08. Fix: each lifted gate on one
+  track in its own channel, the drive spines apart: 351 and 12.6 kohm (phiR 1,890 ohm against 2,000).
+- **DAC: trim steps off with the drawn trim array.** Merged Ct plates gave steps of 0.083 to 0.112% (t0 carried
+  1.4 fF a unit, t3 0.5); a VREFN fence 0.21 um from the plates 0.069 to 0.078%. Fix: each Ct on its own plate,
+  the fence 1.66 um away and a Metal4 plate on x under each switched unit: 0.091 to 0.108% at the three
+  corners (8 mismatch samples a corner: 0.0909 to 0.1097%).
+- **DAC first drawing: the moving nodes coupled into the charge-sensitive ones.** C1T-B 40 fF, C1T-VG 31 fF,
+  A-F 18 fF (94 fF before VREFN's bus was put between A's and F's): with the extracted DAC and op-amp, bit_cycle
+  read 510 uV kept and 1,148 uV stepped back, against 16.2 and 7.5 uV with the DAC as schematic (op-amp
+  extracted). Cause: C1T swings up to 150 mV at each share and recharge, A as much in each C2 reset while F
+  floats, and each fF there is about 15 uV on CF. Fix, the second drawing: C1's plates swapped (VREFN on the
+  top plates, C1T on the bottom plates under them: in the interleaved array the top plates of a row face each
+  other 3.6 um apart, with no room for a shield), a VSS line on Metal5 and on TopMetal1 in every column gap,
+  the bottom-plate channels carrying only A, VSS, C1T and VREFN (VSS between A and C1T), F's bus in the middle
+  of the top-plate channels, 9.7 um from every Metal5 plate, and B, VG, F leaving on one side, A, C1T, VREFN on
+  the other. C1T-B 0.70 fF, C1T-VG 0.61, C1T-F 0.61, A-F 0.84, A-VG 0.69 fF; bit_cycle with this DAC 208.0 /
+  187.5 uV against 191.8 / 198.0 uV with the DAC as schematic (switches extracted in both: the rest is theirs,
+  below). A tried version with F in Metal3 under a VSS Metal4 cover still coupled about 5 fF each to A and C1T
+  (Magic's fringe reaches past the cover). Cost: C1T carries about 42 fF more (its bottom plates), so C1 over
+  A's load at trim code 8 (trim_steps' ratio_share_c8_pct) went from +0.63% to +0.90% at tt and +1.00% at
+  ff_85C_1v32, where the trim reaches -0.85% below code 8.
+- **Switches: charge balance lost in the drawing.** With the switches extracted (DAC as schematic), bit_cycle
+  read 191.8 uV kept and 198.0 uV stepped back: the dummies were sized to the schematic's split of each
+  channel's charge, which the wiring capacitance on every node moves, and a few driver nodes couple into F,
+  VG and B (F-n_t 1.25 fF, F-b_f 0.70, F-d_f 0.67 fF). Cause, from the slot-by-slot errors and a scratch copy
+  of the bench that saved F and VG: F floats from the trail's opening until phiR opens at h21, and meanwhile
+  phiR's closing swings VOP from the residue to VG, so the F-VOP capacitance of the drawing (18.6 fF) moves CF
+  by -C(F-VOP)/CF of the residue in every slot: -2.0e-3, -192 uV at slot 1 for +99.9 mV. The dummies were not
+  the cause: with F-VOP deleted from the extraction the run read 2.7 / 12.0 uV. Tried, in the drawing (scratch
+  runs, DAC as schematic, op-amp extracted, tt_27C_1v20): F, VG and B each on a shielded track between VSS
+  lines, 11.8 fF, 118.1 / 125.6 uV; the phiF and trail devices turned so that VOP's side faces a tie or another
+  VOP side, never F, 6.3 fF, 68.1 / 76.0 uV; the trail and its dummy moved to the row's bottom and VOP's track
+  lowest in the bus, F's highest, 5.2 fF, 54.0 / 60.9 uV (70.0 / 91.7 uV at ff_85C_1v32). About 3 fF of what is
+  left lies in the phiF and trail devices' own source and drain strips: unmet, listed. Not tried: phiF and the
+  trail split in series with a middle node on a capacitor to VSS (each half twice as wide, new dummies).
+
+
 ## DAC and trim: design failures
 
 - **Trim units of C1's unit size cannot be bridged linearly.** Symptom (hand calculation before the netlist): with

@@ -23,11 +23,11 @@ and its result. A result names the run that made it; "open" items are also on
 | S2 overload reset fires on valid inputs near the range ends in MODE = 1 | the automatic reset on four end codes is removed from rtl/sar_seq.sv; CF is cleared only by RST_N, on entering MODE = 1 and in every Nyquist sampling slot. A recovery run after a long overload needs the model | fixed in the logic; recovery bench open on signoff/pending |
 | S3 phi4's lifted gate exceeds 1.65 V at the start of a sample | phi4's gate is lifted from node A (its A side), not from VIN: G - A = k VDD whatever VIN (analog/switches.spice); `switch_stress` prints the peak gate-to-terminal voltage of every lifted device (row gate_stress, max 1.65 V, every corner; also at the crossings, docs/crossings.md) | fixed another way than suggested: 1.41 to 1.49 V at the four corners in the CI run of fa7c3bf (the bench steps at 1 ns since it stopped at ff_85C_1v32), 1.21 to 1.609 V at the four crossings |
 | S4 power row leaves out the sequencer | adc_dc adds the sequencer's 20 uW budget to the measured analog power until the routed sequencer's power exists | open: routed sequencer power on signoff/pending |
-| R12 noise floor above both SNDR rows | `noise_table` prints the input-referred total (row noise_total); the split into charge on CF (`n_cf_uv`, 150 uV) and decision noise (`n_decision_uv`, 30 uV) with their rows is not built yet | open: noise_total on signoff/pending; the split waits |
-| R13 charge per slot at 85 C | `bit_cycle` at every corner and with 4 mismatch samples (rows at 30 uV; the 20 uV rows of R17 are not written yet) | open: see README results table and signoff/pending |
+| R12 noise floor above both SNDR rows | `noise_table` prints `n_cf_uv` (charge put on CF: sampling, CF reset, C1, transfers, shares, step-backs, C2 resets) and `n_decision_uv` (op-amp at the strobe, and the comparator, now simulated in the same bench) beside the total; rows noise_cf (150 uV) and noise_decision (30 uV) at every corner, estimates from .noise; four attempts in scratch copies (docs/failures.md, noise): a 40 pF low-pass ahead of the comparator, the comparator's capacitors at 6 pF, Cc at 7.5 pF, and the first and third together | open: both rows and noise_total miss (best of the attempts 160.5 / 189.4 uV on CF and 38.6 / 43.9 uV at the decision, tt / ff_85C_1v32); on signoff/pending with the analysis |
+| R13 charge per slot at 85 C | `bit_cycle` at every corner and with 4 mismatch samples, rows bit_cycle_keep, bit_cycle_step and their _mc rows now at 20 uV (architecture.md, Budgets); no change at the cause (the p+ junction on F, F's floating time) was tried in this change | open: see README results table and signoff/pending |
 | R14 CI cost | 21 fewer MOS in the switches (227 in the converter); adc_trim: the first code's width from the strobes of its first conversion where that gives 384 to 509 (codes 510 and 511 found missing at once), the second code by the nominal slope, its DC codes in one four-frame run; xtrtol = 7 tried and dropped (stops); osr_carry in place of adc_osr, integ_step's second frame after a reset in mid-conversion, the comparator benches' 0.2 ns steps only after strobes (docs/failures.md, whole ADC); the trim searched on the model waits for the model | see README, "Time": the clean run's CPU-minutes and wall time, and each bench's conversions and seconds |
-| R15 comparator threshold off at ff_85C_1v32 | `adc_dc` and `adc_trim` (corner runs) print fit_offset_lsb and fit_gain_err_pct; cmp_offset with the op-amp's output and the 20 ohm reference as source impedances is not built yet | offset and gain printed (README, datasheet to come); cmp_offset's variant open |
+| R15 comparator threshold off at ff_85C_1v32 | `adc_dc` and `adc_trim` (corner runs) print fit_offset_lsb and fit_gain_err_pct; `cmp_offset_src`: cmp_offset's search with the op-amp (and its bias cell) holding VOP on INP as the integrator does at a strobe, and the 20 ohm reference on INN, searching the comparator's own input 10 ns before the strobe (row cmp_offset_src, 10 mV, every corner) | offset and gain printed (README); cmp_offset_src 0.84 mV at tt_27C_1v20 (`signoff sim`, schematic); every corner in the README results table |
 | R16 style of headers | trimmed in analog/switches.spice and rtl/sar_seq.sv, the blocks touched in this change; the others when next touched | partly done |
-| R17 code 512's width | not built yet: adc_trim reads code 511 only | open |
+| R17 code 512's width | `adc_trim` reads code 512's width at the trim code from one conversion that gives 512 or 513 (codes.width_512: MSB strobe less the last, T513 decided after the kept MSB and eight stepped-back slots) and prints w512_trimmed_lsb, dnl_mid_511_lsb, dnl_mid_512_lsb and dnl_mid_lsb, the worse of the two; tests/test_adcmeas.py plants 30 uV in every slot with C1/C2 set so that code 511 reads 1.00 LSB, and reads code 512 0.54 LSB wide (DNL 0.46), and tells e_k from e_s by swapping them | tests pass; transistor figures in the README results table |
 | R18 residue-carry bench measures 0/0 | `osr_carry`: MODE = 1, VIN 5 mV above 0.85 V, three frames at every corner, row osr_carry (at least 0.98). The judged fraction is (V3 - V2)/(R2 - R1) with Rn the residue at the end of frame n, which assumes nothing of frame 1; R18's (V3 - V2)/(V2 - V1) is printed beside it (carry_frac_r18). `make adc_osr` keeps the sixteen-frame run outside CI | see README results table; `make adc_osr` at 9165fc1: mean step 0.625 LSB for a 0.5 LSB input step (0.25 to 0.75) |
 | P1 the first share after reset is off (found by osr_carry) | frame 1 took 0.3 to 0.67 mV more off CF than frame 2: phi2's dummies, charged only while phi2 is closed, opened their first time from an unlifted gate. The first clearing cycle now closes phi2 (rtl/sar_seq.sv); osr_carry's d1_minus_d2_uv and carry_frac_r18 show it | fixed: D1 - D2 from +299 to -39.6 uV at tt_27C_1v20 (scratch run of this netlist, docs/failures.md); every corner in the README results table |
