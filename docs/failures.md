@@ -298,6 +298,20 @@ netlists (`signoff sim`, tt_27C_1v20 unless named).
   trail split in series with a middle node on a capacitor to VSS (each half twice as wide, new dummies).
 
 
+- **Op-amp: the cascode bias starts from a zero-current state (found on the extracted op-amp at ss_m40C_1v08).**
+  Symptom: with the op-amp extracted, bit_cycle at ss_m40C_1v08 converted 612 for 682 (kept error 121.7 mV),
+  VOP drifting from 0.55 to 0.73 V over the 17 us of reset and sampling instead of sitting at VG; with the
+  op-amp as schematic (the other two blocks extracted) the same run read 55.3 / 63.2 uV, and with Magic's
+  netlist unmerged 54.1 / 64.8 uV. Cause, from a unity-gain start-up of the op-amp and its bias alone (supply
+  ramped in 1 us, 10 pF on VG, phiR's 1.9 kohm; scratch deck, not committed): VCN, the cascodes' gate, stayed
+  at 0.12 to 0.21 V for 8 us and more (0.68 V once started), TAIL at 0 V and D2 at 0.83 to 0.99 V, so M3, and
+  with it M8, carried almost nothing: M8 takes its gate from D2 and feeds VCN, and VCN turns on the cascodes
+  that feed D2, a loop with a state of no current that only leakage leaves. VOP reached 0.550 V after 10 us
+  with Magic's netlist and 19 us with the merged one (the same DC point to 0.01 mV at 19 us): the start-up
+  rests on leakage, and small changes move it. Not mended in this change: the cascode bias needs a start-up
+  path (VCN from a bias that does not pass through D2, or a small current into VCN while D2 is high). Until
+  then the whole-converter figures at ss_m40C_1v08 in the sign-off come from a conversion that did not start.
+
 ## DAC and trim: design failures
 
 - **Trim units of C1's unit size cannot be bridged linearly.** Symptom (hand calculation before the netlist): with

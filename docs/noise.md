@@ -19,6 +19,22 @@ before the switch that ends the event opens.
   analog/bias.spice and analog/switches.spice changed and not yet committed).
   A later change to a block changes these figures: rerun the bench.
 
+**The two parts (R12).** The bench prints `n_cf_uv`, the noise of the charge
+put on CF (every event but the strobe and the comparator: sampling, CF reset,
+C1, transfers, shares, step-backs, nine C2 resets), and `n_decision_uv`, the
+noise of a decision (the op-amp's live noise at the strobe and the
+comparator), which moves a decision and leaves no charge on CF; rows
+noise_cf (at most 150 uV) and noise_decision (at most 30 uV) at every corner
+(signoff/parts/noise.toml). The comparator's part is now simulated in the
+same bench: a second comparator, isolated on its own supply and reference,
+in its integrating phase as bench cmp_noise takes it, input-referred and
+weighted by sinc^2(pi f Tint) from 10 kHz, with Tint 14.1 ns (28.0 uV at
+tt_27C_1v20, 31.9 uV at ff_85C_1v32, where 40 uV, cmp_noise's limit, was
+typed in before). With the schematic (`signoff sim`, this netlist before the
+layout): n_cf_uv 195.1 and 239.7 uV, n_decision_uv 78.4 and 89.4 uV at
+tt_27C_1v20 and ff_85C_1v32; the attempts at both are in docs/failures.md
+(noise). The sign-off's figures, on the extracted blocks, are in the README.
+
 **Sign-off run.** The op-amp and switches changed after the runs tabled below
 (second cut of the op-amp: Cc 5 pF; phi3 4u). The whole sign-off run of commit
 0a661d4 (CI, schematic, estimates from .noise) gives, per event in uV:

@@ -4,7 +4,9 @@ Each finding of the plan's design review (R1 to R11), of the second
 review of the plan (S1 to S4), of the review of the first landing (R12 to
 R18) and of this project's own runs (P1), the test or run that answers it,
 and its result. A result names the run that made it; "open" items are also on
-`signoff/pending`. Figures are from schematic simulations (no layout yet).
+`signoff/pending`. Figures before the layout are from the schematic; with the
+core drawn, the whole-converter figures come from the DAC, the switches and
+the op-amp as extracted (README, Layout).
 
 | finding | test or run | result |
 |---|---|---|
@@ -31,3 +33,6 @@ and its result. A result names the run that made it; "open" items are also on
 | R17 code 512's width | `adc_trim` reads code 512's width at the trim code from one conversion that gives 512 or 513 (codes.width_512: MSB strobe less the last, T513 decided after the kept MSB and eight stepped-back slots) and prints w512_trimmed_lsb, dnl_mid_511_lsb, dnl_mid_512_lsb and dnl_mid_lsb, the worse of the two; tests/test_adcmeas.py plants 30 uV in every slot with C1/C2 set so that code 511 reads 1.00 LSB, and reads code 512 0.54 LSB wide (DNL 0.46), and tells e_k from e_s by swapping them | tests pass; transistor figures in the README results table |
 | R18 residue-carry bench measures 0/0 | `osr_carry`: MODE = 1, VIN 5 mV above 0.85 V, three frames at every corner, row osr_carry (at least 0.98). The judged fraction is (V3 - V2)/(R2 - R1) with Rn the residue at the end of frame n, which assumes nothing of frame 1; R18's (V3 - V2)/(V2 - V1) is printed beside it (carry_frac_r18). `make adc_osr` keeps the sixteen-frame run outside CI | see README results table; `make adc_osr` at 9165fc1: mean step 0.625 LSB for a 0.5 LSB input step (0.25 to 0.75) |
 | P1 the first share after reset is off (found by osr_carry) | frame 1 took 0.3 to 0.67 mV more off CF than frame 2: phi2's dummies, charged only while phi2 is closed, opened their first time from an unlifted gate. The first clearing cycle now closes phi2 (rtl/sar_seq.sv); osr_carry's d1_minus_d2_uv and carry_frac_r18 show it | fixed: D1 - D2 from +299 to -39.6 uV at tt_27C_1v20 (scratch run of this netlist, docs/failures.md); every corner in the README results table |
+| P2 charge per slot on the drawn blocks (found by bit_cycle on the extracted netlists) | bit_cycle at tt_27C_1v20, scratch runs with one block extracted at a time: the DAC's first drawing coupled C1T into B and VG (71 fF) and A into F (18 fF): 510 / 1,148 uV; the switches' first drawing put 18.6 fF between F and VOP: 191.8 / 198.0 uV (docs/failures.md, layout) | DAC redrawn (couplings under 1 fF; no change in bit_cycle against the DAC as schematic); switches shielded and turned, F-VOP 5.2 fF: 54.0 / 60.9 uV at tt, 70.0 / 91.7 uV at ff_85C_1v32; open on signoff/pending (bit_cycle_keep, bit_cycle_step) |
+| P3 the op-amp's cascode bias has a state of no current (found on the extracted op-amp at ss_m40C_1v08) | bit_cycle at ss_m40C_1v08 with each block extracted in turn; a unity-gain start-up of the op-amp and bias alone (docs/failures.md, layout) | open: VCN starts only by leakage, 10 to 19 us; the conversions at ss_m40C_1v08 in the sign-off did not start (README results); a start-up path is needed |
+| P4 Magic's extraction of cmim top plates | trim_steps on the extracted DAC with and without the top plates' area capacitance to the substrate (scratch netlist) | tool: listed on signoff/pending (pex_cmim_top); the rows judge the netlist as extracted |
