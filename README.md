@@ -67,24 +67,32 @@ the first share. Slot table: rtl/sar_seq.sv and the plan's architecture.
 
 ## Results
 
-Every figure below is from the schematic (no layout yet), from the whole
-sign-off run by `.ci/run` on a clean clone of commit 15a9fb9 (`signoff run
-signoff/adc.toml -j 8`, its build/signoff/adc/spec/values.csv), worst value
-over the corners and mismatch samples that each row names; the noise figure
-is an estimate from .noise. Rows not met are on `signoff/pending` with their
-reasons; the model, logic and flow rows have no figure yet.
+Every figure below is from the whole sign-off run by `.ci/run` on a clean
+clone of commit ab3e421 (`signoff run signoff/adc.toml -j 8`, its
+build/signoff/adc/spec/values.csv): the DAC, the switches and the op-amp
+**extracted** from their layouts (capacitance only), the bias and the
+comparator as schematics; worst value over the corners and mismatch samples
+that each row names; the noise figures are estimates from .noise. The clean
+run of 78cbf5a (README, Time) simulated the same circuits and changed only
+the pending list. Rows not met are on `signoff/pending` with their reasons;
+the model, logic and flow rows have no figure yet. Three faults of the
+extracted core are open (docs/failures.md, layout): the op-amp's cascode
+bias starts only by leakage, so the conversions at ss_m40C_1v08 did not
+start; the switches' drawing couples F to VOP (5.2 fF), 45 to 97 uV a slot;
+and C1 now carries its bottom plates, which puts C1 over A's load +1.0% at
+ff_85C_1v32, beyond the trim's reach.
 
 | row | limit | worst figure (where; values) | status |
 |---|---|---|---|
-| codes_typical | <= 2 | 0 LSB (tt_27C_1v20; 1 values) | met |
-| codes_trimmed | <= 2 | 0.2424 LSB (ff_85C_1v32, trim code 1, codes 510 and 511 missing at code 8; 4 values, 0 at the other three) | met |
-| dnl_midscale | <= 0.5 | 0.1787 LSB (tt_27C_1v20 sample 2; 8 values) | met |
-| dnl_midscale_untrimmed | stretch | 1.749 LSB (tt_27C_1v20 sample 5; 8 values; samples 5 and 7 from the strobe estimate, width_511_estimate) | stretch |
-| opamp_gain | >= 66 | 79.8617 dB (ss_m40C_1v08; 1 values) | met |
-| opamp_pm | >= 60 | 74.8096 deg (ff_85C_1v32; 4 values) | met |
-| integrator_settling | <= 0.29 | 0.0646 mV (ss_m40C_1v08; 4 values) | met |
-| bias_startup | <= 10 | 4.78936 us (ss_m40C_1v08; 4 values) | met |
-| power_typical | <= 300 | 156.765 uW (tt_27C_1v20; 1 values) | met |
+| codes_typical | <= 2 | 0.3619 LSB (tt_27C_1v20; 1 values) | met |
+| codes_trimmed | <= 2 | 0.4306 LSB at tt_27C_1v20 (trim code 0) and ss_85C_1v08 (trim code 1); no figure at ss_m40C_1v08 (conversion did not start) and ff_85C_1v32 (codes 510 and 511 missing at trim code 0) | unmet, pending |
+| dnl_midscale | <= 0.5 | 0.463 LSB (tt_27C_1v20 sample 4; 8 values) | met |
+| dnl_midscale_untrimmed | stretch | no figure: codes 510 and 511 missing at trim code 8 in every sample (C1 heavy on the drawn DAC) | stretch |
+| opamp_gain | >= 66 | 79.8625 dB (ss_m40C_1v08; 1 values) | met |
+| opamp_pm | >= 60 | 75.33 deg (ff_85C_1v32; 4 values) | met |
+| integrator_settling | <= 0.29 | 5.639 mV (ss_m40C_1v08; 4 values) | unmet, pending |
+| bias_startup | <= 10 | 7.64026 us (ss_m40C_1v08; 4 values) | met |
+| power_typical | <= 300 | 156.856 uW (tt_27C_1v20; 1 values) | met |
 | sndr_nyquist | >= 56 | no figure | pending |
 | sndr_osr32 | >= 72 | no figure | pending |
 | model_agreement | <= 1 | no figure | pending |
@@ -95,43 +103,47 @@ reasons; the model, logic and flow rows have no figure yet.
 | flow_violations | <= 0 | no figure | pending |
 | flow_slack_slow | >= 0 | no figure | pending |
 | flow_slack_fast | >= 0 | no figure | pending |
-| osr_carry | >= 0.98 | 0.99942  (ff_85C_1v32; 4 values: 0.9998 tt, 0.9997 ss_m40C, 0.9997 ss_85C; R18's ratio printed beside it 0.9929, 0.9952, 0.9920, 0.9839) | met |
-| ron_phiM | <= 400 | 248.01 ohm (ss_85C_1v08; 4 values) | met |
-| ron_phi2 | <= 400 | 280.16 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phi6 | <= 400 | 295.408 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phiF | <= 400 | 259.191 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phiR | <= 2000 | 927.683 ohm (ss_m40C_1v08; 4 values) | met |
+| osr_carry | >= 0.98 | 0.99909 (tt_27C_1v20) and 0.99912 (ss_85C_1v08); R18's ratio 0.9798, 0.9790; no figure at ss_m40C_1v08 (frame 1 gave 789) and ff_85C_1v32 (1022 for 1023) | unmet, pending |
+| ron_phiM | <= 400 | 244.47 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi2 | <= 400 | 349.123 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi6 | <= 400 | 354.549 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phiF | <= 400 | 303.733 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phiR | <= 2000 | 1880.56 ohm (ss_m40C_1v08; 4 values) | met |
 | ron_phi3 | <= 10000 | 452.735 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phi1 | <= 20000 | 5021.37 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phi4 | <= 20000 | 3759.02 ohm (ss_m40C_1v08; 4 values) | met |
-| gate_stress | <= 1.65 | 1.509 V (ff_85C_1v32; 4 values) | met |
-| trim_step_min | >= 0.08 | 0.0899604 % (ss_m40C_1v08; 4 values) | met |
-| trim_step_max | <= 0.12 | 0.101784 % (ff_85C_1v32; 4 values) | met |
+| ron_phi1 | <= 20000 | 7831.19 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi4 | <= 20000 | 12086.7 ohm (ss_m40C_1v08; 4 values) | met |
+| gate_stress | <= 1.65 | 1.533 V at ff_85C_1v32 (3 values); no figure at ss_m40C_1v08 (transient operating point failed) | unmet, pending |
+| trim_step_min | >= 0.08 | 0.0905913 % (ff_85C_1v32; 4 values) | met |
+| trim_step_max | <= 0.12 | 0.107727 % (ff_85C_1v32; 4 values) | met |
 | trim_monotonic | >= 1 | 1  (ff_85C_1v32; 4 values) | met |
-| trim_step_min_mc | >= 0.08 | 0.0898015 % (tt_27C_1v20 sample 6; 8 values) | met |
-| trim_step_max_mc | <= 0.12 | 0.102456 % (tt_27C_1v20 sample 3; 8 values) | met |
+| trim_step_min_mc | >= 0.08 | 0.0902911 % (tt_27C_1v20 sample 1; 8 values) | met |
+| trim_step_max_mc | <= 0.12 | 0.109346 % (tt_27C_1v20 sample 1; 8 values) | met |
 | trim_monotonic_mc | >= 1 | 1  (tt_27C_1v20 sample 1; 8 values) | met |
-| opamp_pm_unity | >= 45 | 49.7844 deg (ff_85C_1v32; 4 values) | met |
+| opamp_pm_unity | >= 45 | 50.4936 deg (ff_85C_1v32; 4 values) | met |
 | opamp_tail_margin | >= 50 | 151.039 mV (ss_m40C_1v08; 4 values) | met |
-| opamp_gbw | >= 15 | 18.4714 MHz (ss_m40C_1v08; 4 values) | met |
-| opamp_current | <= 172 | 163.753 uA (ff_85C_1v32; 4 values) | met |
+| opamp_gbw | >= 15 | 18.6769 MHz (ss_m40C_1v08; 4 values) | met |
+| opamp_current | <= 172 | 163.745 uA (ff_85C_1v32; 4 values) | met |
 | cmp_delay | <= 50 | 35.8723 ns (ss_85C_1v08; 4 values) | met |
 | cmp_noise | <= 40 | 32.0138 uV (ff_85C_1v32; 4 values) | met |
 | cmp_offset | <= 10 | 5.09033 mV (tt_27C_1v20 sample 6; 8 values) | met |
+| cmp_offset_src | <= 10 | 1.57428 mV (ff_85C_1v32; 4 values) | met |
 | cmp_power | <= 5 | 1.71306 uW (ff_85C_1v32; 4 values) | met |
-| noise_total | <= 110 | 256.996 uV, estimate from .noise (ff_85C_1v32; 4 values) | unmet, pending |
-| bit_cycle_keep | <= 30 | 67.596 uV (ff_85C_1v32; 4 values) | unmet, pending |
-| bit_cycle_step | <= 30 | 42.755 uV (ff_85C_1v32; 4 values) | unmet, pending |
-| bit_cycle_keep_mc | <= 30 | 12.975 uV (tt_27C_1v20 sample 4; 4 values) | met |
-| bit_cycle_step_mc | <= 30 | 14.527 uV (tt_27C_1v20 sample 1; 4 values) | met |
+| noise_total | <= 110 | 255.232 uV, estimate from .noise (ff_85C_1v32; 4 values) | unmet, pending |
+| noise_cf | <= 150 | 239.031 uV, estimate from .noise (ff_85C_1v32; 4 values) | unmet, pending |
+| noise_decision | <= 30 | 89.4838 uV, estimate from .noise (ff_85C_1v32; 4 values) | unmet, pending |
+| bit_cycle_keep | <= 20 | 121659 uV (ss_m40C_1v08, conversion did not start; 75.6 tt, 44.6 ss_85C, 89.2 ff_85C) | unmet, pending |
+| bit_cycle_step | <= 20 | 96.913 uV (ff_85C_1v32; 4 values) | unmet, pending |
+| bit_cycle_keep_mc | <= 20 | 82.302 uV (tt_27C_1v20 sample 3; 4 values) | unmet, pending |
+| bit_cycle_step_mc | <= 20 | 65.398 uV (tt_27C_1v20 sample 3; 4 values) | unmet, pending |
 
 Offset and gain of the four DC codes after the fit (review R15, same run;
-offset in LSB, gain error in %): adc_dc at trim code 8, tt_27C_1v20: -1.0,
-0.00; adc_trim at its trim code: tt_27C_1v20 (code 11) -2.0, 0.00;
-ss_m40C_1v08 (13) -1.0, 0.00; ss_85C_1v08 (13) 0.0, 0.00; ff_85C_1v32 (1)
--4.19, +0.13. Trim codes picked: 11 at tt, 13 at both slow corners, 1 at
-ff_85C_1v32 (code 8 there leaves codes 510 and 511 missing, code 511 read
--2.3 LSB wide from the strobes), 11 or 12 over the eight samples.
+offset in LSB, gain error in %): adc_dc at trim code 8, tt_27C_1v20: -3.03,
+-0.19; adc_trim at its trim code: tt_27C_1v20 (code 0) -2.23, +0.09;
+ss_85C_1v08 (code 1) -0.23, +0.09; none at ss_m40C_1v08 and ff_85C_1v32
+(above). Trim codes picked: 0 at tt_27C_1v20 and in all eight samples, 1 at
+ss_85C_1v08: on the drawn DAC C1 is heavy (its bottom plates on C1T), and
+code 8 leaves codes 510 and 511 missing at tt_27C_1v20, ss_85C_1v08,
+ff_85C_1v32 and in every sample.
 
 The sixteen-frame run of MODE = 1 (`make adc_osr` at 9165fc1, tt_27C_1v20,
 schematic, outside CI; 45 min 52 s beside a CI run) converted eight times at
@@ -166,52 +178,71 @@ the op-amp's 217 fingers as 14 MOS, which halves a conversion's run time).
 
 The pictures are generated by `tools/layout_png.py` (`make pngs`).
 
+In the clean run of ab3e421 each of the three configurations ended SIGNOFF
+PASS: the kit's DRC clean, LVS matched (DAC 75 devices and 12 ports, op-amp
+15 devices and 6 ports with six dummies dropped), the planted layout fault
+(a unit of C1 drawn on C2's nodes) caught by LVS; LU.b as specified, the
+farthest N+ from a tie 4.71 um (DAC), 10.84 um (switches), 6.55 um
+(op-amp), against 20; no wide-line spacing error. Extracted wiring: 1,487
+fF (DAC), 1,321 fF (switches), 611 fF (op-amp). The
+capacitance that Magic puts on the signal nodes, over the three blocks
+(every capacitor on the node, couplings included; `signoff extract`): A 303
+fF, C1T 335 fF, VG 330 fF (56 of them in the op-amp), F 316 fF, where the
+schematics' estimates were 65 to 95 fF. What moved from schematic to
+extracted is in docs/failures.md (layout) and the results table: the op-amp's
+rows by under 2 deg and 2%, the switches' Ron up to 12.1 kohm (phi4) and
+1,881 ohm (phiR, limit 2,000) at ss_m40C_1v08, the bit cycles from 16.6 /
+5.8 uV to 75.6 / 55.5 uV at tt.
+
 ## Time
 
-One transistor conversion (a 77 us transient: 12.25 us of reset and
-start-up, then one 64 us frame; 227 MOS) took about 140 s in the sign-off
-with all 8 cores busy (adc_trim: 6589 s for 47 frames), against 182 s in
-the sign-off of 79f6ad3 (248 MOS). The whole CI (`.ci/run` on a clean
-clone of 15a9fb9, 8 cores, empty HOME, nothing else running) passed,
-SIGNOFF OPEN, in 26 min 21 s; the sign-off took 1574 s (26 min 14 s) and
-201.0 CPU-minutes (user and system time of all its runs, printed by
-`.ci/run`). The CPU budget is 180 CPU-minutes (review R14), so that a
-2-core machine stays inside CI's 120 minutes: it is missed by 21
-CPU-minutes, and open as ci_time on `signoff/pending`; the wall time is
-inside the 30 minutes of R14. A second clean clone, of 9165fc1 (the same
-circuits and benches, with `make adc_osr` running beside it on a ninth
-thread), also passed SIGNOFF OPEN with the same figures, in 2007 s and
-230.4 CPU-minutes: the CPU time of a run grows when the machine is
-over-full, so the budget is read from a run with nothing beside it.
+With the core drawn, the whole-converter benches simulate the extracted
+blocks, whose wiring capacitors (about 3,400 fF over some 1,000 capacitors)
+make a transient slower: one transistor conversion took about 180 s in the
+sign-off with all 8 cores busy (bit_cycle: 1,416 s for 8 frames; adc_trim
+11,043 s for 54 and more), against
+140 s on the schematics. The op-amp as Magic writes it (217 fingers) would
+double that again; its merged netlist (tools/merge_fingers.py) is what is
+simulated. The clean CI run of ab3e421 (`.ci/run`, 8 cores, empty HOME,
+nothing else running) ran every configuration in signoff/ in 2,415 s and
+297.2 CPU-minutes (user and system time of all its runs, printed by
+`.ci/run`; three diagnostic runs beside it for its first ten minutes); it
+ended SIGNOFF FAIL only because rows that the extracted blocks miss were not
+yet on `signoff/pending`. The clean run of 78cbf5a (the same circuits and
+benches, with those rows listed; nothing else running) passed: SIGNOFF OPEN
+for adc.toml and SIGNOFF PASS for the three layout configurations, exit 0,
+the same values.csv to the last digit; the sign-off took 2,235 s (37 min 15
+s) and 282.5 CPU-minutes, and the whole `.ci/run` about 38 minutes.
+The budget of review R14 is 180 CPU-minutes and 30 minutes on 8 cores, so
+that a 2-core machine stays inside CI's 120 minutes: both are missed, and
+ci_time stays on `signoff/pending` with these figures. What is left is the
+trim searched on the model and only checked on transistors (adc_trim is 60%
+of the time), which waits for the model.
 
-Each bench in that run: its runs (corners and samples), the whole-ADC frames
-they simulate, and the seconds of its runs summed (each run's first to last
-file write, 8 runs at a time; the sum, 12 092 s, matches the CPU time):
+Each bench in the run of ab3e421: its runs (corners and samples), the
+whole-ADC frames they simulate, and the seconds of its runs summed (each
+run's first to last file write, 8 runs at a time; the sum, 18,254 s, matches
+the CPU time):
 
 | bench | runs | whole-ADC frames | seconds |
 |---|---|---|---|
-| adc_trim | 12 | 47 (31 single conversions, four runs of the four DC codes) | 6589 |
-| bit_cycle | 8 | 8 | 1181 |
-| osr_carry | 4 | 12 (the third of each run to its MSB strobe) | 1134 |
-| switch_stress | 4 | - (five switch blocks, 17.5 us) | 1011 |
-| adc_dc | 1 | 4 | 535 |
-| noise_table | 4 | - (.noise at 21 operating points) | 507 |
-| cmp_offset | 8 | - (28 trials of 2.4 us) | 452 |
-| integ_step | 4 | 8 (frame 0 to 22.75 us, frame 1 to its step-back) | 271 |
-| switch_ron | 4 | - | 271 |
-| cmp_delay | 4 | - | 88 |
-| trim_steps, cmp_noise, opamp_ac, opamp_ug, bias_start | 28 | - | 53 |
+| adc_trim | 12 | 54 in the ten runs that printed their count (two runs of the four DC codes among them), more in the two that stopped | 11043 |
+| bit_cycle | 8 | 8 | 1416 |
+| osr_carry | 4 | 12 (the third of each run to its MSB strobe) | 1396 |
+| switch_stress | 4 | - (five switch blocks, 17.5 us) | 1060 |
+| adc_dc | 1 | 4 | 717 |
+| noise_table | 4 | - (.noise at 22 operating points) | 676 |
+| cmp_offset_src | 4 | - (28 trials of 2.4 us with the op-amp) | 605 |
+| cmp_offset | 8 | - (28 trials of 2.4 us) | 491 |
+| switch_ron | 4 | - | 345 |
+| integ_step | 4 | 8 (frame 0 to 22.75 us, frame 1 to its step-back) | 313 |
+| cmp_delay | 4 | - | 121 |
+| trim_steps, cmp_noise, opamp_ac, opamp_ug, bias_start | 28 | - | 70 |
 
-The changes that brought it from about 280 CPU-minutes and 60 minutes are
-in docs/failures.md (whole ADC): 21 fewer MOS in the switches' drivers, the
-trim's first width read from the strobes of its first conversion (codes 510
-and 511 found missing at once), the second trim code placed by the nominal
-slope, the DC codes of the trim in one four-frame run, osr_carry in place of
-the sixteen-frame adc_osr, integ_step's second frame after a reset, and the
-comparator benches' fine steps only after each strobe. xtrtol = 7 was
-tried and dropped: 10 of adc_trim's 43 runs stopped with it. What is left
-is the trim searched on the model and only checked on transistors, which
-waits for the model.
+The three layout configurations (DRC, LVS, extraction, layout rules, the
+planted layout fault) take under two minutes together. The changes that
+brought the schematic sign-off from about 280 to 201 CPU-minutes are in
+docs/failures.md (whole ADC).
 
 ## Commands
 

@@ -1,7 +1,7 @@
 # Design failures
 
 Each design failure met while building the converter, with its cause and fix, block by block.
-Figures are from schematic simulations (no layout yet); each names its bench and corner.
+Figures are from schematic simulations unless a note says extracted (the section on the layout); each names its bench and corner.
 
 ## Whole ADC, benches and measurements: design failures
 

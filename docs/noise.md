@@ -4,8 +4,10 @@ Input-referred noise of one Nyquist conversion, event by event, at each
 corner of `signoff/adc.limits.toml`. **Every figure here is an estimate from
 .noise**: ngspice has no periodic noise analysis and its devices are silent
 in transient, so each event is a small-signal `.noise` analysis of the
-schematic of `adc_core` (switches, dac, opamp, bias and comparator as
-transistors; no layout yet) in the configuration of phases that holds just
+netlist of `adc_core` (switches, dac, opamp, bias and comparator as
+transistors; since the core was drawn, the sign-off runs it with the DAC, the
+switches and the op-amp extracted, and the tables below, which came before,
+on the schematic) in the configuration of phases that holds just
 before the switch that ends the event opens.
 
 - Bench: `benches/noise_table.sp` (bench `noise_table`, row `noise_total` in
