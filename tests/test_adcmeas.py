@@ -238,10 +238,10 @@ def test_step_error():
         Y.step_error(t, v, 0.0, 200e-9, 100e-9)
 
 
-def sar_strobes(x_lsb, slot_err_lsb, scale=1.0):
+def sar_strobes_ks(x_lsb, keep_lsb, step_lsb, scale=1.0):
     """Comparator inputs (in LSB) of an ideal serial-DAC conversion in which
-    every slot adds slot_err_lsb to VOP after its strobe, whatever the decision,
-    and bits 2 to 10 weigh `scale` times their ideal (a C1/C2 error).
+    each slot adds keep_lsb (a kept bit) or step_lsb (a stepped-back one) to
+    VOP after its strobe, and bits 2 to 10 weigh `scale` times their ideal.
     x_lsb is VIN - VREFM. Returns (code, strobes in LSB)."""
     r, code, s = x_lsb, 0, []
     for k in range(10):
@@ -250,10 +250,19 @@ def sar_strobes(x_lsb, slot_err_lsb, scale=1.0):
         bit = v >= 0
         code = (code << 1) | bit
         if k == 0:
-            r = (v if bit else v + 512) + slot_err_lsb
-        else:
-            r = (v if bit else r) + slot_err_lsb
+            r = v if bit else v + 512
+        elif bit:
+            r = v
+        r += keep_lsb if bit else step_lsb
     return code, np.array(s)
+
+
+def sar_strobes(x_lsb, slot_err_lsb, scale=1.0):
+    """Comparator inputs (in LSB) of an ideal serial-DAC conversion in which
+    every slot adds slot_err_lsb to VOP after its strobe, whatever the decision,
+    and bits 2 to 10 weigh `scale` times their ideal (a C1/C2 error).
+    x_lsb is VIN - VREFM. Returns (code, strobes in LSB)."""
+    return sar_strobes_ks(x_lsb, slot_err_lsb, slot_err_lsb, scale)
 
 
 def test_width_sees_errors_equal_in_every_slot():
@@ -651,23 +660,6 @@ def test_run_deck_fails_when_ngspice_fails(tmp_path, monkeypatch):
     stand_in_ngspice(tmp_path, monkeypatch, fails=True)
     with pytest.raises(SystemExit):
         adc_trim.run_deck("conv01", "t", "", "body.inc")
-
-
-def sar_strobes_ks(x_lsb, keep_lsb, step_lsb, scale=1.0):
-    """sar_strobes with a charge that depends on the decision: keep_lsb after a
-    kept slot's strobe, step_lsb after a stepped-back one."""
-    r, code, s = x_lsb, 0, []
-    for k in range(10):
-        v = r if k == 0 else r - scale * 512 / 2 ** k
-        s.append(v)
-        bit = v >= 0
-        code = (code << 1) | bit
-        if k == 0:
-            r = v if bit else v + 512
-        elif bit:
-            r = v
-        r += keep_lsb if bit else step_lsb
-    return code, np.array(s)
 
 
 @pytest.mark.parametrize("keep,step", [(0.04, 0.02), (0.02, 0.04)])

@@ -134,29 +134,51 @@ def midscale_width(trim, conv=None, tries=6, start=None):
     """
     conv = conv or convert
     vin = float(code_centre_v(511)) if start is None else float(start)
-    lo = hi = None                  # inputs known to give <= 509 and >= 512
-    for _ in range(tries):
-        code, s = conv(vin, trim)
-        if code in (510, 511):
-            w = width_511(code, s)
-            return w, t512_from(code, vin, w)
+
+    def look(vin, code, s):
         if 384 <= code <= 509:
             estimate(trim, vin, code, s)        # raises where 510 and 511 are missing
-        if code < 510:
+
+    try:
+        code, s, vin = pair_search(conv, trim, vin, 510, tries, look)
+    except MissingCodes as err:
+        if not hasattr(err, "t512"):    # the bracket closed (estimate() gives its own)
+            err.t512 = err.hi           # T512 lies between the two, within the gap
+            err.width = None
+        raise
+    w = width_511(code, s)
+    return w, t512_from(code, vin, w)
+
+
+def pair_search(conv, trim, vin, first, tries, look=None):
+    """Move the input until a conversion gives code `first` or `first` + 1:
+    by the code's distance from `first` + 0.5 LSB until the codes bracket the
+    pair, then by halves; look(vin, code, strobes), where given, sees every
+    other conversion. Returns (code, strobes, vin) of the one that gave the
+    pair. Raises MissingCodes (with lo and hi, the bracket) where the bracket
+    closed under MISSING_GAP_LSB without either code, SearchError where it
+    did not close."""
+    lo = hi = None                  # inputs known to give below first and above first + 1
+    for _ in range(tries):
+        code, s = conv(vin, trim)
+        if code in (first, first + 1):
+            return code, s, vin
+        if look is not None:
+            look(vin, code, s)
+        if code < first:
             lo = vin
         else:
             hi = vin
         if lo is not None and hi is not None:
             vin = 0.5 * (lo + hi)
         else:
-            vin += (510.5 - code) * LSB_V
+            vin += (first + 0.5 - code) * LSB_V
     if lo is not None and hi is not None and 0 < hi - lo < MISSING_GAP_LSB * LSB_V:
-        err = MissingCodes(f"adc_trim: codes 510 and 511 missing at trim code {trim}: "
-                           f"{lo:.7f} V gave 509 or less and {hi:.7f} V gave 512 or more")
-        err.t512 = hi               # T512 lies between the two, within the gap
-        err.width = None
+        err = MissingCodes(f"adc_trim: codes {first} and {first + 1} missing at trim code {trim}: "
+                           f"{lo:.7f} V gave {first - 1} or less and {hi:.7f} V gave {first + 2} or more")
+        err.lo, err.hi = lo, hi
         raise err
-    raise SearchError(f"adc_trim: no input gave code 510 or 511 at trim code {trim}")
+    raise SearchError(f"adc_trim: no input gave code {first} or {first + 1} at trim code {trim}")
 
 
 def width_512_at(trim, t512, conv=None, tries=6):
@@ -166,24 +188,8 @@ def width_512_at(trim, t512, conv=None, tries=6):
     does. Raises MissingCodes where the bracket closed under MISSING_GAP_LSB
     without either code, SearchError where it did not close."""
     conv = conv or convert
-    vin = t512 + LSB_V
-    lo = hi = None                  # inputs known to give <= 511 and >= 514
-    for _ in range(tries):
-        code, s = conv(vin, trim)
-        if code in (512, 513):
-            return width_512(code, s)
-        if code < 512:
-            lo = vin
-        else:
-            hi = vin
-        if lo is not None and hi is not None:
-            vin = 0.5 * (lo + hi)
-        else:
-            vin += (512.5 - code) * LSB_V
-    if lo is not None and hi is not None and 0 < hi - lo < MISSING_GAP_LSB * LSB_V:
-        raise MissingCodes(f"adc_trim: codes 512 and 513 missing at trim code {trim}: "
-                           f"{lo:.7f} V gave 511 or less and {hi:.7f} V gave 514 or more")
-    raise SearchError(f"adc_trim: no input gave code 512 or 513 at trim code {trim}")
+    code, s, _ = pair_search(conv, trim, t512 + LSB_V, 512, tries)
+    return width_512(code, s)
 
 
 def first_width(trim, conv=None, start=None):
