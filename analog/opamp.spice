@@ -26,10 +26,17 @@ XM2C D2 VCN S2 VSS sg13_lv_nmos w=60u l=1u ng=6
 *        1.08 V (X at 0.64 V at ss_m40C_1v08, opamp_ac operating point).
 XM3 D2  D2  VDD VDD sg13_lv_pmos w=80u l=2u ng=8
 XM4 X   D2  VDD VDD sg13_lv_pmos w=80u l=2u ng=8
-* M8/M9: cascode bias; M8 = 1/20 of M3 (1-3 uA), M9 a diode from VCN to TAIL, so that
-*        Vds(M1) = Vgs(M9) - Vgs(M1C) tracks the tail node over corners. M8's current returns
+* M8/M9: cascode bias; M8 sources 2/78 of the tail's current (1-3 uA), M9 a diode from VCN to TAIL,
+*        so that Vds(M1) = Vgs(M9) - Vgs(M1C) tracks the tail node over corners. M8's current returns
 *        through M9 into the tail, so it is taken from the pair: kept small.
-XM8 VCN D2  VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+* M10/M11: M8's gate from VBN (M10: two fingers of the tail's 4u/2u, mirrored by the diode M11 = M8).
+*        M8 first took its gate from D2, and VCN turned on the cascodes that feed D2: a state with no
+*        current, left only by leakage (VCN at 0.12-0.21 V for 8 us and more in a unity-gain start-up
+*        of the extracted op-amp at ss_m40C_1v08; docs/failures.md, layout). From VBN, M8 conducts as
+*        soon as the bias cell has started, whatever the pair does.
+XM10 VCP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=2
+XM11 VCP VCP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+XM8 VCN VCP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 XM9 VCN VCN TAIL VSS sg13_lv_nmos w=1u l=2u ng=1
 * M5: tail, 78 fingers of 4u/2u, each 1/3 of the bias cell's MN1: 43 uA at ss_m40C_1v08, 72 uA at tt,
 *     108 uA at ff_85C_1v32: the count that the 172 uA at ff_85C_1v32 allows with the bias and the

@@ -5,7 +5,8 @@
 #   left column, bottom to top: the tail M5 as three rows of 26 fingers, the input pair M1/M2
 #     (one diffusion, 2-finger units in ABBA order, a dummy finger at each end), the cascodes
 #     M1C/M2C (1- and 2-finger units A|BB|AA|BB|AA|BB|A, so the centroids coincide) with M9 at
-#     their left, then the n-well band: M8, the mirror M3/M4 (2-finger units ABBA ABBA, dummies
+#     their left, M10 at the far left between the tie strips, then the n-well band: M11 and M8
+#     (M11 in the well's leftward extension), the mirror M3/M4 (2-finger units ABBA ABBA, dummies
 #     at the ends) and M6. Substrate-tie strips run between all NMOS rows (every part of every
 #     N+ area lies within 6.6 um of a tie) and close into a ring at the ends; an n-well tie strip
 #     runs along the top of the one well. Each dummy has gate, source and drain on one net (TAIL,
@@ -254,14 +255,28 @@ stack(m9.cols[0], CY + 0.5, 1, 3)
 vwire(3, m9.cols[0], pair_tail, CY + 0.5)
 stack(m9.cols[0], pair_tail, 2, 3)
 
+# M10 (two fingers of 4u/2u, VBN to VCP) at the far left between the tie strips at y = 36.6 and
+# 50.1: sources down to the lower strip on Metal1, gates on a bus above it fed by VBN's Metal3 line
+# carried up from the tail rows, drain (VCP) up on Metal2 to M11's drain in the n-well band.
+m10 = Row("nmos", 2.0, 40.0, 4.0, 2.0, 2)
+for i in (0, 2):
+    rect(METAL[1], m10.cols[i] - 0.08, 37.5, m10.cols[i] + 0.08, 40.0)
+g10 = m10.bus([1, 2], +1, tight=True)
+vwire(3, 3.9, vbn_buses[-1], g10)
+stack(3.9, g10, 1, 3)
+stack(m10.cols[1], 42.0, 1, 2)
+vwire(2, m10.cols[1], 42.0, 46.5)
+hwire(2, -4.35, m10.cols[1], 46.5)  # to M11's drain column at x = -4.35 (placed below)
+vwire(2, -4.35, 46.5, 55.0)  # up to M11 (PY + 0.5, below)
+
 # ---------------------------------------------------------------------------------------------
 # n-well band: M8 (4u/2u), mirror M3/M4 (18 fingers of 10u/2u: dummies 1 and 18 on VDD, then
 # units of two fingers ABBA ABBA, A = M3 drain D2, B = M4 drain X, all gates on D2), and M6
 # (24 fingers of 10u/1u, drains OUT, gates X). Sources run up into the n-well tie strip.
 PY = 54.5
-rect(NWELL, 0.5, 53.0, 86.5, 67.5)
-pcell("ntap1", 1.0, 65.5, w="85u", l="1u")
-rect(METAL[1], 1.08, 65.66, 85.92, 66.34)
+rect(NWELL, -6.5, 53.0, 86.5, 67.5)  # reaches left past the ring for M11
+pcell("ntap1", -6.0, 65.5, w="92u", l="1u")
+rect(METAL[1], -5.92, 65.66, 85.92, 66.34)
 label(1, "VDD", 40.0, 66.0)
 
 m8 = Row("pmos", 2.0, PY, 4.0, 2.0, 1)
@@ -282,10 +297,15 @@ d2 = mirror.bus(range(2, 18), -1, tight=True)
 for x in (10.0, 40.0):  # M3's diode: the D2 strap down to the gate bus
     vwire(2, x, d2, m_d2)
     stack(x, d2, 1, 2)
-# M8's gate joins the D2 bus on Metal2 (over the dummy's tie); its drain takes VCN on Metal3.
+# M11 (4u/2u, diode on VCP) left of M8: source up into the tie strip; its drain column runs down
+# into one Metal1 bus with both gates (VCP). M8's drain takes VCN on Metal3.
+m11 = Row("pmos", -4.5, PY, 4.0, 2.0, 1)
+rect(METAL[1], m11.cols[1] - 0.08, PY + 4.0, m11.cols[1] + 0.08, 65.8)
 g8 = m8.bus([1], -1, tight=True)
-stack(3.3, g8, 1, 2)
-hwire(2, 3.3, 10.0, d2)
+m11.bus([1], -1, tight=True)
+rect(METAL[1], m11.cols[0] - 0.13, g8 - 0.13, m8.gate(1)[1], g8 + 0.13)
+rect(METAL[1], m11.cols[0] - 0.13, g8 - 0.13, m11.cols[0] + 0.13, PY + 0.5)
+stack(m11.cols[0], PY + 0.5, 1, 2)  # VCP's Metal2 from M10
 stack(m8.cols[1], PY + 2.0, 1, 3)
 stack(12.9, vcn, 1, 3)
 hwire(3, m8.cols[1], 12.9, vcn)
