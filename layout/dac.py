@@ -17,8 +17,9 @@ recharge of C1, A in each C2 reset while F floats, and 1 fF from either to B, VG
   bottom plate C1T lies under its own VREFN top plate; its plate's load to the substrate and shields (about
   40 fF more on C1T) is absorbed by the trim, like any load on C1T.
 - Column 8: the bridge, beside C1's units at their pitch and orientation, 6 um further out: Cb's 5 Cu (top
-  plates on x, bottom plates on C1T) and Cfix's Cu (x, VREFN). The bridge needs no common centroid: a gradient
-  error e on Cb moves C1 by e/80 and on Cfix's Cu by e/25, which the trim covers. So x stays in one column.
+  plates on x, bottom plates on C1T) and Cfix's unit (x, VREFN; cmim 18.0 x 18.0, centred in a Cu slot: its size
+  sets the trim's centre, analog/dac.spice). The bridge needs no common centroid: a gradient error e on Cb moves
+  C1 by e/80 and on Cfix's unit by e/25, which the trim covers. So x stays in one column.
 - A ring of 34 dummy units (both plates on VSS: LVS drops them as shorted) surrounds columns 0-8, so every
   unit has the same neighbours and channels on all four sides.
 - Shields: in every gap between columns, ring to ring, a Metal5 VSS line (0.8 wide, 1.82 from each plate) and over
@@ -41,7 +42,8 @@ recharge of C1, A in each C2 reset while F floats, and 1 fF from either to B, VG
   spine between them.
 - x: the bridge's top plates joined by a TopMetal1 strip down column 8 (across the channels), and from
   there one TopMetal2 link, over the ring and the right-hand spines, to the trim's x bar.
-- Trim, right of the spines, level with row 2: 17 units Ct (cap_cmim 3.175 x 3.175) in two rows at 8 um
+- Trim, right of the spines, level with row 2: 17 units Ct (cap_cmim 3.065 x 3.065, each centred in the
+  3.175 um footprint of the first drawing, so the planes, fence and strips keep their places) in two rows at 8 um
   pitch, in the Cu units' orientation, grouped by net (t3: 8, t2: 4, t1: 2, Cfix's 2 Ct on VREFN, t0: 1). Each
   unit has its own Metal5 plate inside a Metal5 fence on VREFN, and a Metal4 plane on x under its plate, so
   every unit carries the same load whatever its neighbours and the off-state residual of bit k scales with
@@ -123,7 +125,7 @@ cu = ly.create_cell("cmim", "SG13_dev", {"w": "20.36u", "l": "20.36u"})
 
 # Unit map, rows 0 (bottom) to 5, columns 0-8. Row 5-r is row r reversed (point symmetry through the centre
 # of columns 0-7), except (3,3): D, the partner of C1 at (4,2). Column 8 is the bridge: Q is one of Cb's 5 Cu
-# (top x, bottom C1T), R is Cfix's Cu (top x, bottom VREFN).
+# (top x, bottom C1T), R is Cfix's unit (top x, bottom VREFN), smaller than Cu and centred in its slot.
 MAP = ["C1 C2 CF C1 C2 CF C1 C2 Q",
        "C2 CF C1 C2 CF C1 C2 CF Q",
        "CF C1 C2 CF C1 C2 CF C1 R",
@@ -140,6 +142,12 @@ NETS = {"C1": ("VREFN", "C1T"), "C2": ("B", "A"), "CF": ("VG", "F"), "Q": ("x", 
 # in each C2 reset (A-C1T was 54 fF with their buses and spines side by side, 6.5 fF with VSS between them). F,
 # CF's bottom plate, is taken up into the T channels instead, to a bus in the middle beside B's and VG's, beyond
 # Magic's 8 um halo from every Metal5 plate of A and C1T.
+# R: cmim 18.0 x 18.0 (analog/dac.spice: with the trim's 2 Ct on VREFN, Cfix puts code 8 at C1 = A's load in
+# this drawing, extracted), centred in its Cu slot, so column 8's pitch, channels and shields stay as drawn; its
+# bottom plate's stub reaches in by RI.
+WR = 18.0
+RI = (W - WR) / 2
+cr = ly.create_cell("cmim", "SG13_dev", {"w": f"{WR}u", "l": f"{WR}u"})
 B_OFF = {"A": 4.4, "VSS": 6.4, "C1T": 8.4, "VREFN": 10.5}   # VSS 1.2 wide, between A and C1T
 T_OFF = {"VREFN": 3.0, "VG": 7.0, "F": GT / 2, "B": GT - 7.0}   # TopMetal2, 2 um wide
 
@@ -170,7 +178,11 @@ for r in range(-1, 7):
         tnet, bnet = NETS[kind]
         x0, y0 = xbase(c), ybase[r]
         cx = x0 + W / 2
-        place(cu, x0, y0)
+        inset = RI if kind == "R" else 0.0
+        if kind == "R":
+            place(cr, x0 + RI, y0 + RI)
+        else:
+            place(cu, x0, y0)
         if bnet == "F":
             # F: a Metal5 stub out of the plate's edge on the T channel's side, TopVia1 2.1 um outside the MIM,
             # and a TopMetal1 stub (1.85 from the unit's own top plate) to an F bus of the T channel. The top
@@ -198,9 +210,9 @@ for r in range(-1, 7):
             slot = bnet
             yb = b_bus_y(rl, slot)
             if lower:
-                rect("M5", sx - 0.5, y0 + W, sx + 0.5, yb + 0.5)
+                rect("M5", sx - 0.5, y0 + W - inset, sx + 0.5, yb + 0.5)
             else:
-                rect("M5", sx - 0.5, yb - 0.5, sx + 0.5, y0)
+                rect("M5", sx - 0.5, yb - 0.5, sx + 0.5, y0 + inset)
             via4_pair(sx, yb)
             b_used.setdefault((rl, slot), []).append(sx)
         if kind == "D":
@@ -299,8 +311,10 @@ YX = ybase[2] + W - 1.5   # the x bar and the TopMetal2 link from column 8, near
 rect("TM2", XQ - 1.0, YX - 1.0, TX0 + 2.0, YX + 1.0)
 tv2(XQ, YX)
 tv2(TX0 + 1.0, YX)
-ct = ly.create_cell("cmim", "SG13_dev", {"w": "3.175u", "l": "3.175u"})
-WT, PT = 3.175, 8.0        # Ct, and its pitch: plates 4.375 wide, 3.625 apart
+WT, PT = 3.175, 8.0        # a Ct's footprint, and its pitch: plates 4.375 wide, 3.625 apart (as first drawn)
+WC = 3.065                 # Ct's MIM (analog/dac.spice), centred in the footprint: every plane, fence and strip
+CI = (WT - WC) / 2         # below keeps its place, each 0.055 um further from the smaller plate
+ct = ly.create_cell("cmim", "SG13_dev", {"w": f"{WC}u", "l": f"{WC}u"})
 ROW_A, ROW_B = YX - 2.0 - WT, YX - 2.0 - WT - PT   # MIM bottoms; row A 1.0 below the x bar (MIM.e: 0.6)
 # (net, first column, last column, rows, column of the via stack); t0 has row B of column 8 alone.
 GROUPS = [("t3", 0, 3, 2, 1), ("t2", 4, 5, 2, 4), ("t1", 6, 6, 2, 6), ("VREFN", 7, 7, 2, 7), ("t0", 8, 8, 1, 8)]
@@ -322,14 +336,14 @@ def via(layer, x, y):
 for net, j0, j1, rows, js in GROUPS:
     for yrow in (ROW_B, ROW_A)[:rows]:
         for j in range(j0, j1 + 1):
-            place(ct, TX0 + PT * j, yrow)
+            place(ct, TX0 + PT * j + CI, yrow + CI)
             if net != "VREFN":
                 xc = TX0 + PT * j - 0.3
                 via("V4", xc, yrow - 0.3)
                 rect("M4", xc - 0.2, yrow - 0.5, xc + 0.2, yrow - 0.1)
                 via("V3", xc, yrow - 0.3)
         if net == "VREFN":  # Cfix's Ct: plates joined to the fence below them
-            rect("M5", TX0 + PT * j0 + 1.1, yrow - 2.4, TX0 + PT * j0 + 2.1, yrow - 0.5)
+            rect("M5", TX0 + PT * j0 + 1.1, yrow - 2.4, TX0 + PT * j0 + 2.1, yrow + CI - 0.3)
         else:
             rect("M3", TX0 + PT * j0 - 0.5, yrow - 0.45, TX0 + PT * j1 - 0.1, yrow - 0.15)
     if rows == 2 and net != "VREFN":   # the two rows of a group joined in Metal3 in the stack's column
@@ -353,9 +367,9 @@ for y in (ROW_B - 2.56, ROW_A - 2.56, ROW_A + 5.44):      # and rows
 TXL = TX0 - 3.5            # the block's left service column: stacks down to the VREFN and VSS lines
 rect("M5", TXL, ROW_B - 2.56, TX0 - 2.26, ROW_B - 2.26)                # the fence to its via stack
 stack(TXL, ROW_B - 2.41, 1, 5)
-for j in range(9):         # top plates on x: a TopMetal1 strip a column, as wide as the Ct's Metal5 plate, so that
-    # x covers each plate's rim as well (about 0.7 fF a unit in parallel with Ct, less of the plate's load on the
-    # fence and substrate: each bit's step grows by some 5%, equally)
+for j in range(9):         # top plates on x: a TopMetal1 strip a column, as wide as the footprint's Metal5 plate,
+    # so that x covers each plate's rim as well (about 0.7 fF a unit in parallel with Ct, less of the plate's load on
+    # the fence and substrate: each bit's step grows by some 5%, equally)
     rect("TM1", TX0 + PT * j - 0.6, ROW_B - 0.6, TX0 + PT * j + WT + 0.6, YX)
 XK_DRAIN = TX0 + 71.5
 rect("TM1", TX0 - 1.0, YX - 1.0, XK_DRAIN + 1.0, YX + 1.0)            # the x bar
