@@ -162,6 +162,12 @@ rz5a n5a 0 1meg
 rz5b n5b 0 1meg
 rz5c n5c 0 1meg
 rz5g n5g 0 1meg
+* The operating point: at ss_m40C_1v08 with the extracted switches, gmin and source stepping and the transient op
+* ended in NaN (timestep too small); the nodes held only by capacitors and off switches (B, VG, F, the bootstrap
+* tops) are the likely cause, not traced further. With 1 Tohm from every node to ground the operating point
+* converges: about 1 pA at these levels, under 0.02 fC over the whole 17.5 us run, against the 0.1-0.5 fC charges
+* and volt-level gate stresses that the bench reads (extracted switches, ss_m40C_1v08: vgb_peak_v 1.493).
+.option rshunt=1e12
 .control
 set num_threads=1
 save vdd vrefm cal vin1 a1 b1 c1 g1 f1 o1 vin2 a2 b2 c2 g2 f2 o2 b3 f3 a3 c3 g4 f4 f5
