@@ -281,7 +281,8 @@ netlists (`signoff sim`, tt_27C_1v20 unless named).
   below). A tried version with F in Metal3 under a VSS Metal4 cover still coupled about 5 fF each to A and C1T
   (Magic's fringe reaches past the cover). Cost: C1T carries about 42 fF more (its bottom plates), so C1 over
   A's load at trim code 8 (trim_steps' ratio_share_c8_pct) went from +0.63% to +0.90% at tt and +1.00% at
-  ff_85C_1v32, where the trim reaches -0.85% below code 8.
+  ff_85C_1v32, where the trim reaches -0.85% below code 8 (re-centred since: DAC and trim, "Trim centre off on
+  the drawn DAC").
 - **Switches: charge balance lost in the drawing.** With the switches extracted (DAC as schematic), bit_cycle
   read 191.8 uV kept and 198.0 uV stepped back: the dummies were sized to the schematic's split of each
   channel's charge, which the wiring capacitance on every node moves, and a few driver nodes couple into F,
@@ -308,9 +309,28 @@ netlists (`signoff sim`, tt_27C_1v20 unless named).
   with it M8, carried almost nothing: M8 takes its gate from D2 and feeds VCN, and VCN turns on the cascodes
   that feed D2, a loop with a state of no current that only leakage leaves. VOP reached 0.550 V after 10 us
   with Magic's netlist and 19 us with the merged one (the same DC point to 0.01 mV at 19 us): the start-up
-  rests on leakage, and small changes move it. Not mended in this change: the cascode bias needs a start-up
-  path (VCN from a bias that does not pass through D2, or a small current into VCN while D2 is high). Until
-  then the whole-converter figures at ss_m40C_1v08 in the sign-off come from a conversion that did not start.
+  rests on leakage, and small changes move it. Fix (0c3fe9e): M8's gate from VBN, through M10 (two fingers of
+  the tail's 4u/2u) and the diode M11, so that M8 conducts once the bias cell has started, whatever the pair
+  does; the same current as before (2/78 of the tail, about 1.8 uA at tt). The same start-up deck on the merged
+  extraction of the redrawn op-amp: VOP at 0.550 V by 3 us at ss_m40C_1v08, ss_m40C_1v32, tt_27C_1v20,
+  ss_85C_1v08 and ff_85C_1v32 (VCN 0.69 V at ss_m40C_1v08). Runs of the whole converter at ss_m40C_1v08
+  (`signoff sim`, DAC, switches and op-amp extracted): integ_step 0.043 mV, osr_carry 0.9993, bit_cycle 54.1 /
+  64.8 uV (the F-VOP coupling, above); opamp_ac there GBW 18.9 MHz, PM 83.8 deg.
+- **Whole-converter run stopped by a time reversal in the co-simulation.** Symptom: with the op-amp mended, the
+  first bit_cycle run at ss_m40C_1v08 stopped at 2.5 us: "XSPICE time is behind vtime", "time reversal ... in
+  Icarus Shim VPI". Cause, from ngspice's d_cosim source (repository imr/ngspice, d_cosim/cfunc.mod): when the
+  analog step has passed a sequencer output's time by more than the model's delay, d_cosim cuts the step back
+  to a third of the delay after it; if ngspice then lands before that time (a rejected step), Icarus, which
+  cannot step back, stops. The delay was 0.3 ns. Fix: the default 1 ns (benches/sar_seq_cosim.inc), which
+  leaves more steps uncut and cuts back further past the output: the same run then ran to its end. It
+  shifts every phase by 0.7 ns more, against h = 250 ns. Not a proof that it cannot recur: a run that stops
+  this way gives no figure and fails its row.
+- **switch_stress gave no operating point at ss_m40C_1v08 with the extracted switches.** Symptom: gmin and
+  source stepping and the transient op ended in NaN on every node (CI run of ab3e421). Fix: `.option
+  rshunt=1e12` in the bench (1 Tohm from every node to ground, about 1 pA, under 0.02 fC over the run against
+  the 0.1 to 0.5 fC that it reads). Then gate_stress 1.395 V there (1.473 at tt_27C_1v20, 1.533 at
+  ff_85C_1v32; `signoff sim`, extracted switches). The cause (likely the nodes that only capacitors and off
+  switches hold) was not traced further.
 
 ## DAC and trim: design failures
 
@@ -324,8 +344,23 @@ netlists (`signoff sim`, tt_27C_1v20 unless named).
   (621.8 + 3.3 fF), Ct 3.175 um (15.12 + 0.51 fF); C2 = 10.001 pF.
 - **Code 8 is not C1 = C2 with the estimated loads.** Seen: ratio_c8 = +0.37% (C1 over the A-B capacitor) and
   -0.28% (C1 over all of A's load), all four corners. Cause: C1T carries 31 fF of Cb bottom plates and route; A
-  carries C2's 65 fF of bottom plates. Not changed: the specification sets code 8 with ideal parts; both lie within
-  the +-0.8% range, and the switches' junctions at A and C1T still add to them in the whole ADC.
+  carries C2's 65 fF of bottom plates. Not changed then: the specification sets code 8 with ideal parts; both lay
+  within the +-0.8% range, and the switches' junctions at A and C1T still add to them in the whole ADC. Overtaken
+  by the drawn DAC (next note): code 8 is now set on the extracted loads.
+- **Trim centre off on the drawn DAC.** Symptom: with C1's bottom plates on C1T (second drawing), trim_steps on
+  the extracted DAC read C1 over all of A's load at code 8 (ratio_share_c8_pct) +0.90% at tt_27C_1v20, +0.82% at
+  ss_m40C_1v08 and ss_85C_1v08, +1.00% at ff_85C_1v32, where the codes below 8 reach only -0.8%; in the CI run of
+  ab3e421 adc_trim trimmed to codes 0 and 1 at tt and ss_85C, and at ff_85C_1v32 codes 510 and 511 were missing
+  even at code 0. Cause: code 8 was set on ideal parts (Cfix = 1 Cu + 2 Ct, Ct = Cu/40); the drawn loads
+  (C1T-VSS 261 fF, C1T-VREFN 36 fF, x 73 fF) all add to C1. Attempts (extracted DAC): Cfix's unit on VREFN as one
+  cmim of 18.1 um with every Ct at 3.065 um read +0.03 / -0.06 / -0.06 / +0.13% (tt / ss_m40C / ss_85C / ff);
+  swapping Cb's plates was estimated by hand at about -0.15% and not drawn. Fix (e79b644): that cmim at 18.0 um
+  (488.9 fF, centred in its Cu slot) and every Ct at 3.065 um (14.58 fF, centred in its old footprint), which
+  keeps the step near 10 fF: -0.01 / -0.09 / -0.09 / +0.10%, 8 mismatch samples -0.03..+0.03% at tt and
+  +0.07..+0.13% at ff, steps 0.092 to 0.111%, monotonic (trim_steps, `signoff sim`). The schematic alone now
+  reads -0.96%. The whole converter wants C1 lower still at ff_85C_1v32: adc_trim there (`signoff sim`,
+  extracted blocks) found codes 510 and 511 missing at trim code 8 and picked code 2 (best 2.41; code 511 1.21
+  LSB wide at code 2, 0.70 at code 3).
 
 ## Op-amp and bias: design failures
 
