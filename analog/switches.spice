@@ -1,7 +1,8 @@
 * switches: the eight switches of the DAC with their drivers (phi4 VIN-A, phiM VREFM-A, phi3 VREFN-A, phi2 C1T-A,
-* phi1 C1T-VREFM, phi6 B-VG, phiF F-VOP, phiR VOP-VG); P1..PF close at VDD (1.08..1.32 V); signal nodes 0.25..0.85 V.
+* phi1 C1T-VREFM, phi6 B-VG, phiF F-VOP as a T through the held node FM, phiR VOP-VG); P1..PF close at VDD
+* (1.08..1.32 V); signal nodes 0.25..0.85 V.
 * Budget: Ron at ss_m40C_1v08 phiM phi2 phi6 phiF <= 400, phiR <= 2k, phi3 <= 10k, phi1 phi4 <= 20k ohm; gate to
-* source or drain <= 1.65 V. Junction areas from the kit's pre-layout formulas (ng=1); history in docs/failures.md.
+* source or drain <= 1.65 V. Junction areas from the kit's pre-layout formulas; history in docs/failures.md.
 *
 * Lifted gate: off, MC charges Cb's top Y to VDD and MXL holds its bottom X at VSS; on, MT joins Y to the gate G and
 * MXS joins X to LS, so G = LS + k*VDD, k = Cb/(Cb + gate load) = 0.73 at ss_m40C, 0.67 at ff_85C. LS is VREFM (VOP
@@ -9,8 +10,9 @@
 * MT's gate p follows X while on (MPS) and sits at VDD while off (MPH); phiM and phi1, which have no dummy, take b_s
 * instead (MT's Vsg then Y, the lifted level against 0 V). MGC cascodes the pull-down MGD.
 * Drivers: b_s = not Ps (PMOS gate, pull-downs), d_s = Ps buffered (starts the bootstrap, the dummy's off phase).
-* Dummies: half W (phiR's and the trail's NMOS a little less), S = D on the node, gate lifted on the opposite phase:
-* phi6 on B, phiF on F, phiR on VG, phi2 on C1T and A (phi6's VG side is driven in unity gain when phi6 opens).
+* Dummies: half W (phiR's NMOS a little less, the trail's a little more), S = D on the node, gate lifted on the
+* opposite phase: phi6 on B, phiF on F, phiR on VG, phi2 on C1T and A (phi6's VG side is driven in unity gain when
+* phi6 opens); phiF's series switch has plain (not lifted) half dummies on FM.
 .subckt switches VIN VREFM VREFN A B C1T VG F VOP P1 P2 P3 P4 P6 PM PR PF VDD VSS
 *
 * ---- phi4: VIN-A, Ron <= 20 kohm (sampling, 11 h = 2.75 us into 10 pF: 13.7 tau at 20 kohm); lifted from A ----------
@@ -150,16 +152,29 @@ XEGC6 e_6 VDD qe_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEGD6 qe_6 d_6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEB6  ye_6 xe_6 cap_cmim w=5.3u l=5.3u
 *
-* ---- phiF: F-VOP, Ron <= 400 ohm at 0.25..0.85 V; lifted from VREFM (see header); half-size dummy on F -------------
-* N: 7u carries 0.25 and 0.55 V; P: 16u carries 0.85 V, where the NMOS has 0.5 V of Vgs (4.9 kohm.um at Vsg 0.85 V,
-* ss_m40C): 353 ohm worst (0.85 V) at ss_m40C_1v08
-XMNF F g_f VOP VSS sg13_lv_nmos w=7u l=0.13u ng=1
-XMPF F b_f VOP VDD sg13_lv_pmos w=16u l=0.13u ng=1
+* ---- phiF: F-VOP as a T: the main and its trail from F to a middle node FM, a series switch from FM to VOP ---------
+* F floats from the trail's opening until phiR opens at h21 (kept h6-h21, stepped back h14-h21), and phiR's closing
+* takes VOP from the residue to VG meanwhile: each fF between F and a node that moves in that time moves CF's charge by
+* C times the move, 1e-4 of the residue a slot (bit_cycle on the extracted block, tt_27C_1v20: 5.2 fF of F to VOP,
+* about 3 fF of it the source and drain strips of the main and the trail, gave 75.6 / 55.5 uV kept / stepped). F now
+* faces only FM across those strips, and FM is held: the series switch opens after the trail, and FM keeps the level
+* it had at that instant on XCMV until phiF closes again (h22), after phiR has opened. A shunt from FM to VREFM would
+* move FM from the residue to VREFM while F floats, the same move as VOP's (docs/failures.md, layout).
+* Ron <= 400 ohm F to VOP at 0.25..0.85 V through the main and the series switch in series.
+* main: N 14u (two 7u fingers, twice the single switch's) carries 0.25 and 0.55 V; P 16u (two 8u fingers) carries
+* 0.85 V, where the NMOS has 0.5 V of Vgs. Wide single fingers model badly here: at ss_m40C, 0.85 V, one 32u PMOS
+* finger gave 685 ohm against 357 for one 16u and 165 for 32u as four fingers (.op of the devices alone), so the
+* schematic gives each device the fingers it is drawn with. A 32u P (four fingers) first: with its 16u dummy, 74u of
+* p+ on F leaked +45 to +55 uV into kept slots 3 to 10 at ss_85C_1v08 (bit_cycle, extracted, XLPF 7u); at 16u, F
+* holds 42u of p+ as before.
+XMNF F g_f FM VSS sg13_lv_nmos w=14u l=0.13u ng=2
+XMPF F b_f FM VDD sg13_lv_pmos w=16u l=0.13u ng=2
 * drivers: the 16u PMOS gate is about 35 fF: first inverter 2u/4u
 XNIFA b_f PF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XPIFA b_f PF VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XNIFB d_f b_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XPIFB d_f b_f VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* bootstrap as phi2's; Cb = 115 fF for k = 0.73 with the 14u gate (about 34 fF) and the bootstrap's own
 XMCF  y_f g_f VDD y_f sg13_lv_pmos w=1u l=0.13u ng=1
 XMXLF x_f b_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMXSF x_f g_f VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -168,18 +183,15 @@ XMPSF p_f d_f x_f VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPHF p_f d_f VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMGCF g_f VDD q_f VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMGDF q_f b_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCBF  y_f x_f cap_cmim w=6.8u l=6.8u
-* F to VOP: F floats from the trail's opening to phiR's at h21, and phiR's closing takes VOP from the residue to VG
-* meanwhile, so each fF between F and VOP moves CF by 1e-4 of the residue a slot (bit_cycle at tt_27C_1v20, extracted
-* block: the first drawing's 18.6 fF gave -2.0e-3 of VOP - VREFM, 191.8 / 198.0 uV kept / stepped). The layout keeps
-* F's wiring apart (layout/switches.py, QUIET): 5.2 fF left, about 3 fF of it the source and drain strips of phiF and
-* the trail (30 um), 53.8 / 61.3 uV at tt_27C_1v20 and 70.0 / 91.7 uV at ff_85C_1v32. The dummies stand as tuned:
-* with F-VOP deleted from an extraction of the shielded layout the same run gave 2.7 / 12.0 uV
+XCBF  y_f x_f cap_cmim w=8.7u l=8.7u
 * the main's charge on F's side, what its dummy leaves, leaves through the trailing switch (phiF trail, below), which
-* opens about 170 ns later (delay RC), while the op-amp, the trail and CF settle the kick out. Only the trail's charge,
-* a third of the main's, stays on F; its own dummy (below) takes that back.
-* dummy of the main on F: N 3.5u and P 8u, S = D = F: it halves the kick on F that the trail and the loop settle
-* out before the trail opens
+* opens about 170 ns later (delay RC), while the op-amp, the trail and CF settle the kick out. Only the trail's charge
+* stays on F; its own dummy (below) takes that back.
+* dummy of the main on F: N 3.5u and P 8u, S = D = F (half the main's P, a quarter of its N): it cuts the kick on
+* F that the trail and the loop settle out before the trail opens. Its lifted gate tunnels into F while F floats, more
+* the lower F sits (a 7u device at ff, 85 C, gate at 1.43 V, .op: 206 pA at F = 0.55 V, 101 pA at 0.65 V): the 7u
+* dummy read kept slots from -69.2 (slot 1, F at 0.65 V) to -3.6 uV and stepped from -38.7 to +0.8 uV at ff_85C_1v32,
+* 3.5u -28.7 to +26.5 and -16.3 to +18.9 uV (bit_cycle, extracted); tt_27C_1v20 moved under 2 uV
 XDNF F e_f F VSS sg13_lv_nmos w=3.5u l=0.13u ng=1
 XDPF F d_f F VDD sg13_lv_pmos w=8u l=0.13u ng=1
 XECF  ye_f e_f VDD ye_f sg13_lv_pmos w=1u l=0.13u ng=1
@@ -191,12 +203,13 @@ XEPHF pe_f b_f VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XEGCF e_f VDD qe_f VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEGDF qe_f d_f VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEBF  ye_f xe_f cap_cmim w=5.3u l=5.3u
-* phiF trail: N 2u and P 5u (P/N as the main's), lifted from VREFM; in parallel with the main. Its Ron (~1.7 kohm at
+* phiF trail: N 2u and P 5u, lifted from VREFM; F to FM, in parallel with the main. Its Ron (~1.7 kohm at
 * ss_m40C) is in series with CF while the main is open. 1u/2.5u left a step of +49 uV on CF at slot 1 (F at 0.65 V),
-* 2u/5u +23 uV (bit_cycle waveforms, tt_27C_1v20)
-XMNFT F g_t VOP VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMPFT F b_t VOP VDD sg13_lv_pmos w=5u l=0.13u ng=1
-* delay: min inverter into 200 kohm (rppd 0.5u x 384u, 768 squares x 260 ohm) and 1 pF (cmim 25.8u square); RC = 200 ns,
+* 2u/5u +23 uV (bit_cycle waveforms, tt_27C_1v20, the single switch to VOP)
+XMNFT F g_t FM VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMPFT F b_t FM VDD sg13_lv_pmos w=5u l=0.13u ng=1
+* delay: min inverter into 200 kohm (rppd 0.5u x 384u, 768 squares x 260 ohm) and 1 pF (cmim 12.5u x 53.2u, 1002.8 fF
+* with its edge, as the 25.8u square it was: tall, so that the delay's slice is narrower); RC = 200 ns,
 * the inverter after the RC switches near 0.7 RC: the trail opens ~150-190 ns after the main, before phi2 or phiM (h7)
 * and phiR (h15) follow at 250 ns
 XNIDA n_t PF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -204,7 +217,7 @@ XPIDA n_t PF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * rppd drawn in 16 stripes (15 bends) so that it stands 24 um tall beside the trail: the PCell's l per stripe, with
 * b and ps as drawn; the model's length (b+1)*l + b*(2*weff/kappa + ps) = 384.0 um, the 200 kohm of one 384 um stripe
 XRDT  n_t r_t VSS rppd w=0.5u l=23.32u b=15 ps=0.18u
-XCDT  r_t VSS cap_cmim w=25.8u l=25.8u
+XCDT  r_t VSS cap_cmim w=12.5u l=53.2u
 XNITS m_t r_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPITS m_t r_t VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XNITA b_t m_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -221,10 +234,11 @@ XMPHT p_t d_t VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMGCT g_t VDD q_t VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMGDT q_t b_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCBT  y_t x_t cap_cmim w=5u l=5u
-* dummy of the trail on F: N 0.88u and P 2.5u, S = D = F; its NMOS gate lifted from VREFM while the trail is open.
-* N below half: F's side (CF, open loop once the trail is off) takes less than half of the channel, so a 1u dummy
-* returned too much: +22 uV on CF a slot at tt_27C_1v20 (bit_cycle waveforms)
-XDNT F e_t F VSS sg13_lv_nmos w=0.88u l=0.13u ng=1
+* dummy of the trail on F: N 1.12u and P 2.5u, S = D = F; its NMOS gate lifted from VREFM while the trail is open.
+* With the trail to VOP, 0.88u (1u returned +22 uV on CF a slot at tt_27C_1v20). In the T, 0.88u left -22 uV on F at
+* the trail's opening (bit_cycle waveforms, extracted, tt_27C_1v20); 1.02u and 1.12u moved every slot by +14 and
+* +24 uV: 1.12u puts tt's worst kept slots at -15.9 (slot 1, where A's 0.3 V step couples into F) and +14.9 uV
+XDNT F e_t F VSS sg13_lv_nmos w=1.12u l=0.13u ng=1
 XDPT F d_t F VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 XECT  ye_t e_t VDD ye_t sg13_lv_pmos w=1u l=0.13u ng=1
 XEXLT xe_t d_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -235,6 +249,41 @@ XEPHT pe_t b_t VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XEGCT e_t VDD qe_t VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEGDT qe_t d_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XEBT  ye_t xe_t cap_cmim w=4.5u l=4.5u
+*
+* ---- phiF series: FM-VOP, the T's third switch; lifted from VREFM -------------------------------------------------
+* On while PF or the trail's d_t is high: it closes with the main (b_v falls through the NOR's 4u NMOS on PF, b_f
+* through the main's 2u inverter) and opens two gates after the trail's b_t rises (d_t falls, then the NOR's PMOS
+* pull b_v up), so FM still follows VOP when the trail cuts F loose and then holds that level. Gates through 0.9 V
+* (bit_cycle waveforms, extracted, tt_27C_1v20, MSB slot): g_v 30 ps before g_f at closing, 1.1 ns after g_t at opening
+* N 14u as the main, P 48u (the wider PMOS carries 0.85 V, and its charge lands on FM, not F)
+XMNV FM g_v VOP VSS sg13_lv_nmos w=14u l=0.13u ng=2
+XMPV FM b_v VOP VDD sg13_lv_pmos w=48u l=0.13u ng=6
+* b_v = not (PF or d_t): NMOS 4u on PF (the 48u PMOS gate and the bootstrap), 0.5u on d_t (b_v is already
+* low whenever d_t rises); PMOS stack 4u + 4u
+XNVA b_v PF VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XNVB b_v d_t VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPVA o_v PF VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XPVB b_v d_t o_v VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XNIVB d_v b_v VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPIVB d_v b_v VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* bootstrap as the main's; Cb 115 fF (the 48u PMOS gate is driven by b_v, not lifted)
+XMCV  y_v g_v VDD y_v sg13_lv_pmos w=1u l=0.13u ng=1
+XMXLV x_v b_v VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMXSV x_v g_v VREFM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMTV  g_v p_v y_v y_v sg13_lv_pmos w=2u l=0.13u ng=1
+XMPSV p_v d_v x_v VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPHV p_v d_v VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMGCV g_v VDD q_v VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMGDV q_v b_v VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCBV  y_v x_v cap_cmim w=8.7u l=8.7u
+* dummies on FM: P 24u (gate d_v) and N 7u (gate b_v), S = D = FM, half of the series switch: its opening put +38 mV
+* on FM without them (the 48u PMOS's channel and b_v's 1.2 V step through its overlap; bit_cycle waveforms,
+* schematic, tt_27C_1v20), which F-FM (7.9 fF in the drawing) would carry onto CF
+XDPV FM d_v FM VDD sg13_lv_pmos w=24u l=0.13u ng=3
+XDNV FM b_v FM VSS sg13_lv_nmos w=7u l=0.13u ng=1
+* FM's hold capacitor: the series switch's opening leaves part of its charge on FM, and FM's move until h21 is charge
+* on CF through F-FM (the strips of the main and the trail): 300 fF
+XCMV  FM VSS cap_cmim w=14.1u l=14.1u
 *
 * ---- phiR: VOP-VG, Ron <= 2 kohm (unity-gain reset); lifted from VREFM; half-size dummy on VG -------------------------
 * N: 2.5u: 1.0 kohm at 0.55 V at ss_m40C_1v08; P: 1u

@@ -5,6 +5,10 @@ switch_ron: on-resistance of each switch of the switches block at the node level
 * Levels step 0.25 -> 0.55 -> 0.85 V (1 us each, 20 ns ramps) where the node sees them; figures are the worst level.
 * sink resistors: 10k for the 400 ohm switches (20-85 uA), 50k for phiR, 200k for the 10-20 kohm ones
 vdd vdd 0 {vdd}
+* phiF's middle node FM (analog/switches.spice) holds its level on a capacitor while phiF is open, with no DC path: at
+* ss_m40C_1v08 the transient's operating point failed with it (gmin and source stepping, 'timestep too small' at
+* vrefm); 1e12 ohm from every node to ground gives it one (0.5 pA at 0.5 V, 0.1 aC in the 0.2 us of a charge read)
+.option rshunt=1e12
 vrm vrm_s 0 0.55
 rrm vrm_s vrefm 50
 vrn vrn_s 0 0.25

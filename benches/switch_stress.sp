@@ -14,6 +14,10 @@ switch_stress: gate-to-terminal voltages of the lifted switches over real phase 
 .param tRs=0.5u ts=1.5u
 .param tm={ts+16*h} tb={tm+24*h} te={tb+24*h}
 .param rl=0.02
+* phiF's middle node FM (analog/switches.spice) holds its level on a capacitor while phiF is open, with no DC path: at
+* ss_m40C_1v08 the transient's operating point failed with it (gmin and source stepping, 'timestep too small' at
+* vrefm); 1e12 ohm from every node to ground gives it one (0.5 pA at 0.5 V, 0.1 aC in the 0.2 us of a charge read)
+.option rshunt=1e12
 .param rh={vdd-0.02}
 vdd vdd 0 {vdd}
 vrm vrm_s 0 0.55
@@ -171,15 +175,17 @@ rz5g n5g 0 1meg
 .control
 set num_threads=1
 save vdd vrefm cal vin1 a1 b1 c1 g1 f1 o1 vin2 a2 b2 c2 g2 f2 o2 b3 f3 a3 c3 g4 f4 f5
-* MT's gate (the bootstrap's PMOS from Y to the lifted gate): the p node, or b_s for phiM and phi1 (analog/switches.spice)
-set mtgate = ( p_4 b_m p_2 b_1 p_6 p_f p_r p_t )
+* MT's gate (the bootstrap's PMOS from Y to the lifted gate): the p node, or b_s for phiM and phi1 (analog/switches.spice);
+* v is phiF's series switch (FM-VOP), f and t the main and the trail (F-FM)
+set mtgate = ( p_4 b_m p_2 b_1 p_6 p_f p_r p_t p_v )
 foreach i 1 2
   let k = 0
-  foreach s 4 m 2 1 6 f r t
+  foreach s 4 m 2 1 6 f r t v
     let k = k + 1
     set mtg = $mtgate[$&k]
     save x{$i}.g_$s x{$i}.x_$s x{$i}.y_$s x{$i}.$mtg x{$i}.q_$s
   end
+  save x{$i}.fm
   foreach s 6 f r 2 t
     save x{$i}.e_$s x{$i}.xe_$s x{$i}.ye_$s x{$i}.pe_$s x{$i}.qe_$s
   end
@@ -191,7 +197,7 @@ tran 1n 17.5u 0 1n
 let vgt = 0
 let vgb = 0
 let vds = 0
-foreach s 4 m 2 1 6 f r t
+foreach s 4 m 2 1 6 f r t v
   let pk_$s = 0
 end
 foreach i 1 2
@@ -214,13 +220,16 @@ foreach i 1 2
   let ta6 = v(b$i)
   let tb6 = v(g$i)
   let taf = v(f$i)
-  let tbf = v(o$i)
+  let tbf = v(x{$i}.fm)
   let tar = v(o$i)
   let tbr = v(g$i)
   let tat = v(f$i)
-  let tbt = v(o$i)
+  let tbt = v(x{$i}.fm)
+  let lsv = v(vrefm)
+  let tav = v(x{$i}.fm)
+  let tbv = v(o$i)
   let k = 0
-  foreach s 4 m 2 1 6 f r t
+  foreach s 4 m 2 1 6 f r t v
     let k = k + 1
     set mtg = $mtgate[$&k]
     let g = v(x{$i}.g_$s)
@@ -299,7 +308,7 @@ foreach i 1 2
     end
   end
 end
-foreach s 4 m 2 1 6 f r t
+foreach s 4 m 2 1 6 f r t v
   if pk_$s > vgt
     let vgt = pk_$s
   end
@@ -333,6 +342,7 @@ else
   echo vgt_f_v = $&pk_f
   echo vgt_r_v = $&pk_r
   echo vgt_t_v = $&pk_t
+  echo vgt_v_v = $&pk_v
   echo vgb_peak_v = $&vgb
   echo vds_peak_v = $&vds
   echo q_6_b_fc = $&q_b3

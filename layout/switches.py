@@ -3,11 +3,11 @@
 #
 # Arrangement. One slice per switch, side by side, in the order of the signal bus so that each bus net runs only over
 # the slices that use it: phi4 (VIN-A), phiM (VREFM-A), phi3 (VREFN-A), phi2 (C1T-A), phi1 (C1T-VREFM), phi6 (B-VG),
-# phiR (VOP-VG), phiF (F-VOP), the phiF trail (F-VOP) and the trail's RC delay. Every slice has the same five rows,
-# from the DAC side (bottom) to the far side (top):
+# phiR (VOP-VG), phiF's series switch (FM-VOP), phiF (F-FM), the phiF trail (F-FM) and the trail's RC delay. Every
+# slice has the same five rows, from the DAC side (bottom) to the far side (top):
 #   R0  main PMOS and PMOS dummies in a VDD well, drawn upside down so that their sources and drains rise straight
 #       into the bus channel (phiF's leakage PMOS XLPF in its own well on F)
-#   bus A C1T VIN VREFM VREFN B VG F VOP: each switch's main devices and dummies land on it with no detour
+#   bus A C1T VIN VREFM VREFN B VG F FM VOP: each switch's main devices and dummies land on it with no detour
 #   R1  main NMOS and NMOS dummies (the C1T junction balance XJN1 in phi1's slice), aligned at their top
 #   C1  the lifted gates g_*/e_*: each wholly in this channel, on one track
 #   R2  the bootstraps: MGC, MT (in a well of its own on y_*, with MC), MXS, MGD, MXL, MPS; MC and MXS, whose gates
@@ -109,19 +109,28 @@ SLICES = [
                         ["XNI6A", "XNI6B"]), ["XCB6", "XEB6"]),
     ("phiR", slice_rows("R", ["XMNR", "XDNR"], [["XMPR", "XDPR"]], [["XPIRA", "XPIRB", "XMPHR", "XEPHR"]],
                         ["XNIRA", "XNIRB"]), ["XCBR", "XEBR"]),
-    # phiF's 16u PMOS is drawn as two 8u devices in parallel (LVS merges them), so that R0 stays 8 um tall. The
-    # switches between F and VOP (here and in the trail) are drawn so that their VOP side faces a tie or the other
-    # half's VOP side, never a strip of F (a tilde swaps a device's source and drain): F's coupling to VOP is
-    # charge taken off CF while F floats and VOP swings (see QUIET)
-    ("phiF", slice_rows("F", ["~XMNF", "XDNF"], [["XMPF/a", "~XMPF/b", "XDPF"], ["XLPF"]],
+    # phiF is a T (analog/switches.spice): the series switch FM-VOP in a slice of its own between phiR and the main,
+    # so that VOP's bus track ends before F's begins and F's wiring never runs beside VOP's. Its 48u PMOS is drawn
+    # as six 8u devices and its 14u NMOS as two 7u (LVS merges them), so that R0 and R1 keep their height; the NOR
+    # that drives it has its 4u NMOS on PF as two 2u, so that R4 keeps its 2 um
+    ("series", {0: [["XMPV/6a", "~XMPV/6b", "XMPV/6c", "~XMPV/6d", "XMPV/6e", "~XMPV/6f", "XDPV/3a", "XDPV/3b",
+                     "XDPV/3c"]], 1: ["XMNV/a", "~XMNV/b", "XDNV"],
+                2: boot("V"),
+                3: [["XPVA", "XPVB", "XPIVB", "XMPHV"]], 4: ["XNVA/a", "XNVA/b", "XNVB", "XNIVB"]}, ["XCBV", "XCMV"]),
+    # the main's 16u PMOS as two 8u devices and its 14u NMOS as two 7u, drawn so that the F sides face each other or
+    # a dummy on F (a tilde swaps a device's source and drain), and the FM sides each other or a tie: F's strips
+    # face FM, which holds its level while F floats (see QUIET)
+    ("phiF", slice_rows("F", ["XMNF/a", "~XMNF/b", "XDNF"], [["~XMPF/a", "XMPF/b", "XDPF"], ["XLPF"]],
                         [["XPIFA", "XPIFB", "XMPHF", "XEPHF"]], ["XNIFA", "XNIFB"]), ["XCBF", "XEBF"]),
     # the trail's 2u NMOS and its dummy stand on R1's bottom: hung from the 8u row's top, the switch's source and
-    # drain left side by side for 6 um more, about 0.8 fF of F to VOP; their lifted gates take the 6 um instead. The
-    # switch alone on the bottom put g_t's Metal4 beside the dummy's F exits (0.09 fF, -9 uV a slot in bit_cycle)
+    # drain left side by side for 6 um more, about 0.8 fF of F to its other side (then VOP); their lifted gates take
+    # the 6 um instead. The switch alone on the bottom put g_t's Metal4 beside the dummy's F exits (0.09 fF, -9 uV a
+    # slot in bit_cycle)
     ("trail", slice_rows("T", ["_~XMNFT", "_XDNT"], [["~XMPFT", "XDPT"]],
                          [["XPIDA", "XPITS", "XPITA", "XPITB", "XMPHT", "XEPHT"]],
                          ["XNIDA", "XNITS", "XNITA", "XNITB"]), ["XCBT", "XEBT"]),
-    # the delay's rppd stands in R1's place and rises through the empty rows of its slice; its 1 pF over it
+    # the delay's rppd stands in R1's place and rises through the empty rows of its slice; its 1 pF over it, tall
+    # and narrow, from the bus channel up (see CAP_FROM)
     ("delay", {1: ["XRDT"]}, ["XCDT"]),
 ]
 GLOBAL = ("VDD", "VSS")
@@ -161,7 +170,9 @@ def mos(name):
     base = name.split("/")[0]
     dev = DEVICES[base]
     d, gate, s, b = dev["nets"]
-    w = dev["w"] / 2 if "/" in name else dev["w"]
+    # a device drawn in parts: NAME/a and NAME/b are halves, NAME/4a .. NAME/4d quarters, NAME/6a .. sixths
+    part = name.split("/")[1] if "/" in name else ""
+    w = dev["w"] / (int(part[:-1]) if part[:-1] else 2) if part else dev["w"]
     kind = "n" if dev["model"] == "sg13_lv_nmos" else "p"
     item = Item(kind, name, dev["nets"], w, well=b if kind == "p" else None)
     item.pins = [(0.15, s if mirror else d, "sd"), (0.405, gate, "g"), (0.66, d if mirror else s, "sd")]
@@ -342,7 +353,9 @@ for sl in slices:
 # F, VG and B hold CF's and C2's charge while they float, and VOP moves by the residue (up to 0.3 V) while they do:
 # every fF between VOP and F takes 1e-4 of the residue off CF a slot (bit_cycle on the extracted block at tt_27C_1v20:
 # -2.0e-3 of (VOP - VREFM) a slot with 18.6 fF F-VOP and 2.5 fF VG-VOP beside each other in the bus).
-# They take track lines of their own, each between two VSS lines, in every channel they reach.
+# They take track lines of their own, each between two VSS lines, in every channel they reach. With phiF a T, F meets
+# only FM (held while F floats), and VOP's bus track ends in the series switch's slice, before F's begins: the
+# extraction has no F-VOP capacitance left (F-FM 7.9 fF, FM-VOP 10.4 fF).
 QUIET = ("F", "VG", "B")
 tracks = {}  # ch -> list of lists of (net, lo, hi)
 for ch in range(NCH):
@@ -556,12 +569,15 @@ for net, px, py, ch, layer in pin_at:
 # ---- capacitors on the spine zone, and the spines ----------------------------------------------------------------
 spine_pts = {}  # (slice, net) -> list of y (Via3 onto tracks, Via4 onto plates)
 cap_y0 = track_y[2][0]  # the first bootstrap capacitor starts at the bottom of C1, by the main switch's gate
+# the delay's slice has no device below R1 and only the rppd (poly and Metal1) above it: its capacitor starts at the
+# bus channel, so that the 1 pF stands tall and the slice stays as narrow as the rppd
+CAP_FROM = {"delay": track_y[1][0] - 2.0}
 for sl in slices:
-    y = cap_y0
+    y = CAP_FROM.get(sl["name"], cap_y0)
     for c in sl["caps"]:
         dev = DEVICES[c]
         ytop, xbot = dev["nets"][:2]
-        size = dev["w"]
+        size, height = dev["w"], dev["l"]  # the PCell's w runs along x, its l along y
         # the top-plate tab (1.64 um of TopMetal1) must lie under the plate's own width (TM1.a): the plate starts
         # 1.2 um left of the top plate's spine, which puts the bottom plate's spine 0.2 um inside it
         mx, my = sl["spine_x"][ytop] - 1.2, y + 2.0
@@ -570,8 +586,8 @@ for sl in slices:
         # bottom plate: Via4 from its spine, under the middle of the plate
         sx = sl["spine_x"][xbot]
         assert mx - 0.4 - 1e-6 <= sx <= mx + size + 0.4, (c, "bottom-plate spine outside the plate")
-        via("V4", sx, my + size / 2)
-        spine_pts.setdefault((sl["name"], xbot), []).append(my + size / 2)
+        via("V4", sx, my + height / 2)
+        spine_pts.setdefault((sl["name"], xbot), []).append(my + height / 2)
         if ytop != "VSS":
             # top plate: a TopMetal1 tab under the capacitor, TopVia1 onto a Metal5 island clear of the plate
             tx = sl["spine_x"][ytop]
@@ -582,7 +598,7 @@ for sl in slices:
             square("M5", tx, ty, 0.31)
             via("V4", tx, ty)
             spine_pts.setdefault((sl["name"], ytop), []).append(ty)
-        y = my + size + 2.2
+        y = my + height + 2.2
     sl["cap_top"] = y
 H = max([H] + [sl["cap_top"] for sl in slices])
 
