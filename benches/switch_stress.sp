@@ -14,10 +14,6 @@ switch_stress: gate-to-terminal voltages of the lifted switches over real phase 
 .param tRs=0.5u ts=1.5u
 .param tm={ts+16*h} tb={tm+24*h} te={tb+24*h}
 .param rl=0.02
-* phiF's middle node FM (analog/switches.spice) holds its level on a capacitor while phiF is open, with no DC path: at
-* ss_m40C_1v08 the transient's operating point failed with it (gmin and source stepping, 'timestep too small' at
-* vrefm); 1e12 ohm from every node to ground gives it one (0.5 pA at 0.5 V, 0.1 aC in the 0.2 us of a charge read)
-.option rshunt=1e12
 .param rh={vdd-0.02}
 vdd vdd 0 {vdd}
 vrm vrm_s 0 0.55
@@ -168,7 +164,8 @@ rz5c n5c 0 1meg
 rz5g n5g 0 1meg
 * The operating point: at ss_m40C_1v08 with the extracted switches, gmin and source stepping and the transient op
 * ended in NaN (timestep too small); the nodes held only by capacitors and off switches (B, VG, F, the bootstrap
-* tops) are the likely cause, not traced further. With 1 Tohm from every node to ground the operating point
+* tops) are the likely cause, not traced further; phiF's middle node FM, which holds its level on a capacitor
+* while phiF is open, has no DC path at all. With 1 Tohm from every node to ground the operating point
 * converges: about 1 pA at these levels, under 0.02 fC over the whole 17.5 us run, against the 0.1-0.5 fC charges
 * and volt-level gate stresses that the bench reads (extracted switches, ss_m40C_1v08: vgb_peak_v 1.493).
 .option rshunt=1e12
