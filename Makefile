@@ -31,7 +31,7 @@ build/rtl/sar_seq.vvp: rtl/sar_seq.sv
 
 gds: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py analog/%.spice
 	$(PYTHON_EXE) $<
 
 # The op-amp's and the switches' extracted netlists with their parallel fingers merged (the op-amp's 217

@@ -295,8 +295,33 @@ netlists (`signoff sim`, tt_27C_1v20 unless named).
   lines, 11.8 fF, 118.1 / 125.6 uV; the phiF and trail devices turned so that VOP's side faces a tie or another
   VOP side, never F, 6.3 fF, 68.1 / 76.0 uV; the trail and its dummy moved to the row's bottom and VOP's track
   lowest in the bus, F's highest, 5.2 fF, 54.0 / 60.9 uV (70.0 / 91.7 uV at ff_85C_1v32). About 3 fF of what is
-  left lies in the phiF and trail devices' own source and drain strips: unmet, listed. Not tried: phiF and the
-  trail split in series with a middle node on a capacitor to VSS (each half twice as wide, new dummies).
+  left lies in the phiF and trail devices' own source and drain strips: unmet then; mended by a circuit change
+  (next note).
+- **Switches: phiF made a T (F-VOP, review P2).** Cause as above. Fix (f6ddde5): the main and the trail from F to
+  a middle node FM, and a series switch FM-VOP, driven by a NOR of PF and the trail's d_t, that closes with the
+  main and opens after the trail (30 ps before and 1.1 ns after, extracted, tt); FM then holds its level on
+  300 fF until phiF closes after phiR has opened. A shunt from FM to VREFM was not built: it would move FM from
+  the residue to VREFM while F floats, VOP's own move (charge argument, not simulated). The extraction has no
+  F-VOP capacitance now (F-FM 7.9 fF, FM-VOP 10.4 fF). Attempts (bit_cycle, keep / step uV; extracted switches
+  unless named schematic):
+  1. main doubled (N 14u / P 32u) with the series switch, schematic, tt: 29.1 / 39.0, then 35.7 / 45.1; single
+     wide fingers modelled at 617 ohm phiF Ron at ss_m40C_1v08 against 217.6 with the fingers as drawn (one 32u
+     PMOS finger 685 ohm, four fingers 165 ohm), so the split devices carry their drawn finger counts;
+  2. no dummies on FM, tt: 18.96 / 1.83, FM stepping +21.7 mV at the series switch's opening and happening to
+     offset the trail's -22 uV on F;
+  3. half dummies on FM, tt: 45.7 / 26.8;
+  4. trail dummy 1.02u, tt 31.6 / 12.5; 1.12u: tt 21.5 / 2.4, ff_85C_1v32 45.6 / 29.8, ss_85C_1v08 54.7 / 10.0
+     (74u of p+ on F leaking at 85 C);
+  5. main PMOS back to 16u, its dummy 8u, XLPF 4u: tt 15.9 / 2.4, ff 69.2 / 38.7, ss_85C 33.7 / 5.1 (the 7u lifted
+     NMOS dummy's gate tunnels into F: 206 pA at 0.55 V, ff_85C);
+  6. main NMOS dummy 3.5u with a 6.8u boot capacitor: ff 28.7 / 18.9, tt 15.5 / 3.5, ss_85C 35.7 / 6.7; not kept,
+     its higher lift would raise that dummy's gate stress, 1.607 V already at the ss_m40C_1v32 crossing;
+  7. kept: the 3.5u dummy with its 5.3u capacitor: tt 16.6 / 1.6, ss_85C 34.3 / 6.0, ff 47.8 / 16.1; 4 mismatch
+     samples at tt keep 14.2 to 24.0, step 1.9 to 7.2. phiF Ron 334 ohm at ss_m40C_1v08 (353 before); gate stress
+     at most 1.534 V (ff_85C_1v32).
+  Left, listed: kept slots at 85 C (junction leakage and the lifted dummies' gate tunnelling charge F while it
+  floats; a larger XLPF helps ss_85C and hurts ff_85C's slot 1) and the DAC's A-F 0.84 fF (A's 0.3 V step at
+  phi3, about -25 uV in slot 1).
 
 
 - **Op-amp: the cascode bias starts from a zero-current state (found on the extracted op-amp at ss_m40C_1v08).**

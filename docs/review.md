@@ -33,7 +33,7 @@ the op-amp as extracted (README, Layout).
 | R17 code 512's width | `adc_trim` reads code 512's width at the trim code from one conversion that gives 512 or 513 (codes.width_512: MSB strobe less the last, T513 decided after the kept MSB and eight stepped-back slots) and prints w512_trimmed_lsb, dnl_mid_511_lsb, dnl_mid_512_lsb and dnl_mid_lsb, the worse of the two; tests/test_adcmeas.py plants 30 uV in every slot with C1/C2 set so that code 511 reads 1.00 LSB, and reads code 512 0.54 LSB wide (DNL 0.46), and tells e_k from e_s by swapping them | tests pass; transistor figures in the README results table |
 | R18 residue-carry bench measures 0/0 | `osr_carry`: MODE = 1, VIN 5 mV above 0.85 V, three frames at every corner, row osr_carry (at least 0.98). The judged fraction is (V3 - V2)/(R2 - R1) with Rn the residue at the end of frame n, which assumes nothing of frame 1; R18's (V3 - V2)/(V2 - V1) is printed beside it (carry_frac_r18). `make adc_osr` keeps the sixteen-frame run outside CI | see README results table; `make adc_osr` at 9165fc1: mean step 0.625 LSB for a 0.5 LSB input step (0.25 to 0.75) |
 | P1 the first share after reset is off (found by osr_carry) | frame 1 took 0.3 to 0.67 mV more off CF than frame 2: phi2's dummies, charged only while phi2 is closed, opened their first time from an unlifted gate. The first clearing cycle now closes phi2 (rtl/sar_seq.sv); osr_carry's d1_minus_d2_uv and carry_frac_r18 show it | fixed: D1 - D2 from +299 to -39.6 uV at tt_27C_1v20 (scratch run of this netlist, docs/failures.md); every corner in the README results table |
-| P2 charge per slot on the drawn blocks (found by bit_cycle on the extracted netlists) | bit_cycle at tt_27C_1v20, scratch runs with one block extracted at a time: the DAC's first drawing coupled C1T into B and VG (71 fF) and A into F (18 fF): 510 / 1,148 uV; the switches' first drawing put 18.6 fF between F and VOP: 191.8 / 198.0 uV (docs/failures.md, layout) | DAC redrawn (couplings under 1 fF; no change in bit_cycle against the DAC as schematic); switches shielded and turned, F-VOP 5.2 fF: 54.0 / 60.9 uV at tt, 70.0 / 91.7 uV at ff_85C_1v32; open on signoff/pending (bit_cycle_keep, bit_cycle_step) |
+| P2 charge per slot on the drawn blocks (found by bit_cycle on the extracted netlists) | bit_cycle at tt_27C_1v20, scratch runs with one block extracted at a time: the DAC's first drawing coupled C1T into B and VG (71 fF) and A into F (18 fF): 510 / 1,148 uV; the switches' first drawing put 18.6 fF between F and VOP: 191.8 / 198.0 uV; after the T switch (f6ddde5) bit_cycle with the switches extracted at tt, ss_85C, ff_85C and 4 mismatch samples at tt, switch_ron and switch_stress at four corners (docs/failures.md, layout) | DAC redrawn (couplings under 1 fF); phiF made a T through a held node FM: F-VOP 0 fF extracted; tt 16.6 / 1.6 uV met; ss_85C 34.3 / 6.0 and ff_85C 47.8 / 16.1 (kept slots open: F's leakage at 85 C); mismatch keep 14.2 to 24.0 (open), step 1.9 to 7.2; the clean CI run is the judge (README) |
 | P3 the op-amp's cascode bias has a state of no current (found on the extracted op-amp at ss_m40C_1v08) | bit_cycle at ss_m40C_1v08 with each block extracted in turn; a unity-gain start-up of the op-amp and bias alone (docs/failures.md, layout); after the fix, the same start-up deck on the merged extraction at five corners, and integ_step, osr_carry, bit_cycle and opamp_ac at ss_m40C_1v08 (`signoff sim`, extracted blocks) | fixed (0c3fe9e): M8's gate from VBN through M10 and the diode M11; VOP settled by 3 us at every corner of the deck; integ_step 0.043 mV, osr_carry 0.9993, bit_cycle 54.1 / 64.8 uV (F-VOP, P2) at ss_m40C_1v08; the clean CI run is the judge (README) |
 | P4 Magic's extraction of cmim top plates | trim_steps on the extracted DAC with and without the top plates' area capacitance to the substrate (scratch netlist) | tool: listed on signoff/pending (pex_cmim_top); the rows judge the netlist as extracted |
 | P5 trim centre off on the drawn DAC (found by trim_steps on the extracted second drawing and adc_trim in the CI run of ab3e421) | trim_steps on the extracted DAC at four corners and with 8 mismatch samples at tt_27C_1v20 and ff_85C_1v32; `signoff run signoff/layout_dac.toml`; adc_trim at ff_85C_1v32 (`signoff sim`, extracted blocks) | fixed (e79b644: Cfix's cap 18.0 um, Ct 3.065 um): ratio_share_c8_pct -0.008 / -0.093 / -0.094 / +0.097% (was +0.90 / +0.82 / +0.82 / +1.00%), steps 0.092 to 0.111% with mismatch, monotonic; layout_dac SIGNOFF PASS; adc_trim at ff_85C_1v32 trims to code 2, codes_trimmed 0.31 LSB |
