@@ -68,31 +68,29 @@ the first share. Slot table: rtl/sar_seq.sv and the plan's architecture.
 ## Results
 
 Every figure below is from the whole sign-off run by `.ci/run` on a clean
-clone of commit ab3e421 (`signoff run signoff/adc.toml -j 8`, its
-build/signoff/adc/spec/values.csv): the DAC, the switches and the op-amp
-**extracted** from their layouts (capacitance only), the bias and the
-comparator as schematics; worst value over the corners and mismatch samples
-that each row names; the noise figures are estimates from .noise. The clean
-run of 78cbf5a (README, Time) simulated the same circuits and changed only
-the pending list. Rows not met are on `signoff/pending` with their reasons;
-the model, logic and flow rows have no figure yet. Three faults of the
-extracted core are open (docs/failures.md, layout): the op-amp's cascode
-bias starts only by leakage, so the conversions at ss_m40C_1v08 did not
-start; the switches' drawing couples F to VOP (5.2 fF), 45 to 97 uV a slot;
-and C1 now carries its bottom plates, which puts C1 over A's load +1.0% at
-ff_85C_1v32, beyond the trim's reach.
+clone of commit edbd39e (`signoff run signoff/adc.toml -j 8`, its
+build/signoff/adc/spec/values.csv and run logs): the DAC, the switches and
+the op-amp **extracted** from their layouts (capacitance only), the bias and
+the comparator as schematics; worst value over the corners and mismatch
+samples that each row names; the noise figures are estimates from .noise.
+Rows not met are on `signoff/pending` with their reasons; the model, logic
+and flow rows have no figure yet. Against the clean run of ab3e421, this run
+has the op-amp's start-up path (the conversions at ss_m40C_1v08 now start),
+the DAC's trim re-centred on its drawn loads, and phiF made a T switch
+through a held node, which removes the F-VOP coupling of the switches'
+drawing (docs/failures.md, layout; review P2, P3, P5).
 
 | row | limit | worst figure (where; values) | status |
 |---|---|---|---|
-| codes_typical | <= 2 | 0.3619 LSB (tt_27C_1v20; 1 values) | met |
-| codes_trimmed | <= 2 | 0.4306 LSB at tt_27C_1v20 (trim code 0) and ss_85C_1v08 (trim code 1); no figure at ss_m40C_1v08 (conversion did not start) and ff_85C_1v32 (codes 510 and 511 missing at trim code 0) | unmet, pending |
-| dnl_midscale | <= 0.5 | 0.463 LSB (tt_27C_1v20 sample 4; 8 values) | met |
-| dnl_midscale_untrimmed | stretch | no figure: codes 510 and 511 missing at trim code 8 in every sample (C1 heavy on the drawn DAC) | stretch |
-| opamp_gain | >= 66 | 79.8625 dB (ss_m40C_1v08; 1 values) | met |
-| opamp_pm | >= 60 | 75.33 deg (ff_85C_1v32; 4 values) | met |
-| integrator_settling | <= 0.29 | 5.639 mV (ss_m40C_1v08; 4 values) | unmet, pending |
-| bias_startup | <= 10 | 7.64026 us (ss_m40C_1v08; 4 values) | met |
-| power_typical | <= 300 | 156.856 uW (tt_27C_1v20; 1 values) | met |
+| codes_typical | <= 2 | 0.2424 LSB (tt_27C_1v20; 1 values) | met |
+| codes_trimmed | <= 2 | 0.4306 LSB (tt_27C_1v20; 4 values) | met |
+| dnl_midscale | <= 0.5 | 0.2482 LSB (tt_27C_1v20 sample 6; 8 values) | met |
+| dnl_midscale_untrimmed | stretch | 0.9411 LSB (tt_27C_1v20 sample 7; 8 values) | stretch |
+| opamp_gain | >= 66 | 80.432 dB (ss_m40C_1v08; 1 values) | met |
+| opamp_pm | >= 60 | 76.2911 deg (ff_85C_1v32; 4 values) | met |
+| integrator_settling | <= 0.29 | 0.0312 mV (ss_m40C_1v08; 4 values) | met |
+| bias_startup | <= 10 | 1.84394 us (ss_m40C_1v08; 4 values) | met |
+| power_typical | <= 300 | 160.079 uW (tt_27C_1v20; 1 values) | met |
 | sndr_nyquist | >= 56 | no figure | pending |
 | sndr_osr32 | >= 72 | no figure | pending |
 | model_agreement | <= 1 | no figure | pending |
@@ -103,47 +101,48 @@ ff_85C_1v32, beyond the trim's reach.
 | flow_violations | <= 0 | no figure | pending |
 | flow_slack_slow | >= 0 | no figure | pending |
 | flow_slack_fast | >= 0 | no figure | pending |
-| osr_carry | >= 0.98 | 0.99909 (tt_27C_1v20) and 0.99912 (ss_85C_1v08); R18's ratio 0.9798, 0.9790; no figure at ss_m40C_1v08 (frame 1 gave 789) and ff_85C_1v32 (1022 for 1023) | unmet, pending |
-| ron_phiM | <= 400 | 244.47 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phi2 | <= 400 | 349.123 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phi6 | <= 400 | 354.549 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phiF | <= 400 | 303.733 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phiR | <= 2000 | 1880.56 ohm (ss_m40C_1v08; 4 values) | met |
+| osr_carry | >= 0.98 | 0.99919  (ff_85C_1v32; 4 values) | met |
+| ron_phiM | <= 400 | 244.579 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi2 | <= 400 | 338.778 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi6 | <= 400 | 345.878 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phiF | <= 400 | 334.247 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phiR | <= 2000 | 1815.07 ohm (ss_m40C_1v08; 4 values) | met |
 | ron_phi3 | <= 10000 | 452.735 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phi1 | <= 20000 | 7831.19 ohm (ss_m40C_1v08; 4 values) | met |
-| ron_phi4 | <= 20000 | 12086.7 ohm (ss_m40C_1v08; 4 values) | met |
-| gate_stress | <= 1.65 | 1.533 V at ff_85C_1v32 (3 values); no figure at ss_m40C_1v08 (transient operating point failed) | unmet, pending |
-| trim_step_min | >= 0.08 | 0.0905913 % (ff_85C_1v32; 4 values) | met |
-| trim_step_max | <= 0.12 | 0.107727 % (ff_85C_1v32; 4 values) | met |
+| ron_phi1 | <= 20000 | 7858.54 ohm (ss_m40C_1v08; 4 values) | met |
+| ron_phi4 | <= 20000 | 12279.6 ohm (ss_m40C_1v08; 4 values) | met |
+| gate_stress | <= 1.65 | 1.53348 V (ff_85C_1v32; 4 values) | met |
+| trim_step_min | >= 0.08 | 0.0924004 % (ff_85C_1v32; 4 values) | met |
+| trim_step_max | <= 0.12 | 0.110135 % (ff_85C_1v32; 4 values) | met |
 | trim_monotonic | >= 1 | 1  (ff_85C_1v32; 4 values) | met |
-| trim_step_min_mc | >= 0.08 | 0.0902911 % (tt_27C_1v20 sample 1; 8 values) | met |
-| trim_step_max_mc | <= 0.12 | 0.109346 % (tt_27C_1v20 sample 1; 8 values) | met |
+| trim_step_min_mc | >= 0.08 | 0.0922142 % (tt_27C_1v20 sample 5; 8 values) | met |
+| trim_step_max_mc | <= 0.12 | 0.110566 % (tt_27C_1v20 sample 8; 8 values) | met |
 | trim_monotonic_mc | >= 1 | 1  (tt_27C_1v20 sample 1; 8 values) | met |
-| opamp_pm_unity | >= 45 | 50.4936 deg (ff_85C_1v32; 4 values) | met |
-| opamp_tail_margin | >= 50 | 151.039 mV (ss_m40C_1v08; 4 values) | met |
-| opamp_gbw | >= 15 | 18.6769 MHz (ss_m40C_1v08; 4 values) | met |
-| opamp_current | <= 172 | 163.745 uA (ff_85C_1v32; 4 values) | met |
+| opamp_pm_unity | >= 45 | 51.2524 deg (ff_85C_1v32; 4 values) | met |
+| opamp_tail_margin | >= 50 | 151.762 mV (ss_m40C_1v08; 4 values) | met |
+| opamp_gbw | >= 15 | 18.9087 MHz (ss_m40C_1v08; 4 values) | met |
+| opamp_current | <= 172 | 167.228 uA (ff_85C_1v32; 4 values) | met |
 | cmp_delay | <= 50 | 35.8723 ns (ss_85C_1v08; 4 values) | met |
 | cmp_noise | <= 40 | 32.0138 uV (ff_85C_1v32; 4 values) | met |
 | cmp_offset | <= 10 | 5.09033 mV (tt_27C_1v20 sample 6; 8 values) | met |
-| cmp_offset_src | <= 10 | 1.57428 mV (ff_85C_1v32; 4 values) | met |
+| cmp_offset_src | <= 10 | 1.54907 mV (ff_85C_1v32; 4 values) | met |
 | cmp_power | <= 5 | 1.71306 uW (ff_85C_1v32; 4 values) | met |
-| noise_total | <= 110 | 255.232 uV, estimate from .noise (ff_85C_1v32; 4 values) | unmet, pending |
-| noise_cf | <= 150 | 239.031 uV, estimate from .noise (ff_85C_1v32; 4 values) | unmet, pending |
-| noise_decision | <= 30 | 89.4838 uV, estimate from .noise (ff_85C_1v32; 4 values) | unmet, pending |
-| bit_cycle_keep | <= 20 | 121659 uV (ss_m40C_1v08, conversion did not start; 75.6 tt, 44.6 ss_85C, 89.2 ff_85C) | unmet, pending |
-| bit_cycle_step | <= 20 | 96.913 uV (ff_85C_1v32; 4 values) | unmet, pending |
-| bit_cycle_keep_mc | <= 20 | 82.302 uV (tt_27C_1v20 sample 3; 4 values) | unmet, pending |
-| bit_cycle_step_mc | <= 20 | 65.398 uV (tt_27C_1v20 sample 3; 4 values) | unmet, pending |
+| noise_total | <= 110 | 251.443 uV, estimate from .noise (ff_85C_1v32; 4 values) | unmet, pending |
+| noise_cf | <= 150 | 235.03 uV, estimate from .noise (ff_85C_1v32; 4 values) | unmet, pending |
+| noise_decision | <= 30 | 90.9373 uV, estimate from .noise (ss_85C_1v08; 4 values) | unmet, pending |
+| bit_cycle_keep | <= 20 | 48.038 uV (ff_85C_1v32; 4 values: 17.5 tt, 8.7 ss_m40C, 34.3 ss_85C) | unmet, pending |
+| bit_cycle_step | <= 20 | 16.721 uV (ff_85C_1v32; 4 values) | met |
+| bit_cycle_keep_mc | <= 20 | 23.79 uV (tt_27C_1v20 sample 4; 4 values) | unmet, pending |
+| bit_cycle_step_mc | <= 20 | 7.474 uV (tt_27C_1v20 sample 4; 4 values) | met |
 
 Offset and gain of the four DC codes after the fit (review R15, same run;
-offset in LSB, gain error in %): adc_dc at trim code 8, tt_27C_1v20: -3.03,
--0.19; adc_trim at its trim code: tt_27C_1v20 (code 0) -2.23, +0.09;
-ss_85C_1v08 (code 1) -0.23, +0.09; none at ss_m40C_1v08 and ff_85C_1v32
-(above). Trim codes picked: 0 at tt_27C_1v20 and in all eight samples, 1 at
-ss_85C_1v08: on the drawn DAC C1 is heavy (its bottom plates on C1T), and
-code 8 leaves codes 510 and 511 missing at tt_27C_1v20, ss_85C_1v08,
-ff_85C_1v32 and in every sample.
+offset in LSB, gain error in %): adc_dc at trim code 8, tt_27C_1v20: -2.19,
++0.13; adc_trim at its trim code: tt_27C_1v20 (code 9) -2.23, +0.09;
+ss_m40C_1v08 (code 11) -1.23, +0.09; ss_85C_1v08 (code 11) -0.23, +0.09;
+ff_85C_1v32 (code 4) -4.19, +0.13. Trim codes picked in the eight
+mismatch samples at tt_27C_1v20: 9 in five, 10 in three. Code 511's width
+before trim (dnl_mid_untrimmed_lsb, at code 8): 0.40 to 0.94 LSB over the
+samples, 0.71 at tt_27C_1v20, 1.38 and 1.58 at the slow corners, 2.03 at
+ff_85C_1v32.
 
 The sixteen-frame run of MODE = 1 (`make adc_osr` at 9165fc1, tt_27C_1v20,
 schematic, outside CI; 45 min 52 s beside a CI run) converted eight times at
@@ -172,72 +171,71 @@ the op-amp's 217 fingers as 14 MOS, which halves a conversion's run time).
 
 | block | picture | size | arrangement |
 |---|---|---|---|
-| dac | `docs/layout_dac.png` | 406.5 x 297.3 um | C1, C2 and CF (16 units of 625 fF each, C1 15 and its trim bridge) interleaved in one common-centroid array of 8 x 6 units inside a ring of 34 dummies; Cb and Cfix in a column beside C1's units at their pitch; the 17 small trim units in two rows beside it, each on its own plate with a Metal4 plate on x under it; C1's top plates on VREFN (C1T on the bottom plates); VSS shields on Metal5 and TopMetal1 in every column gap; B, VG, F leave on one side, A, C1T, VREFN on the other |
-| switches | `docs/layout_switches.png` | 18,347 um2 (264 um wide) | one slice per switch in the order of the signal bus (phi4, phiM, phi3, phi2, phi1, phi6, phiR, phiF, the phiF trail, its RC delay); main devices and dummies on the bus, each lifted gate on one track of its own channel, each bootstrap capacitor over its own slice beside its switch, drivers on the far side; F, VG and B each on a track between VSS shields, and the phiF devices turned so that VOP's side never faces F (F-VOP 5.2 fF) |
-| opamp | `docs/layout_opamp.png` | 184.8 x 67.5 um | input pair in one diffusion of 50 fingers, ABBA in two-finger units with a dummy at each end; cascodes and the PMOS mirror interdigitated likewise; tail and sink in rows; Cc and Rz beside the second stage, the coupling capacitor and its bent rhigh by the sink |
+| dac | `docs/layout_dac.png` | 406.5 x 297.3 um | C1, C2 and CF (16 units of 625 fF each, C1 15 and its trim bridge) interleaved in one common-centroid array of 8 x 6 units inside a ring of 34 dummies; Cb and Cfix in a column beside C1's units at their pitch (Cfix's capacitor 18.0 um square in its unit's slot, which centres the trim on the drawn loads); the 17 small trim units (3.065 um) in two rows beside it, each on its own plate with a Metal4 plate on x under it; C1's top plates on VREFN (C1T on the bottom plates); VSS shields on Metal5 and TopMetal1 in every column gap; B, VG, F leave on one side, A, C1T, VREFN on the other |
+| switches | `docs/layout_switches.png` | 18,843 um2 | one slice per switch in the order of the signal bus (phi4, phiM, phi3, phi2, phi1, phi6, phiR, phiF's series switch FM-VOP, phiF, the phiF trail, its RC delay); main devices and dummies on the bus, each lifted gate on one track of its own channel, each bootstrap capacitor over its own slice beside its switch, drivers on the far side; F, VG and B each on a track between VSS shields; phiF is a T, so F faces only the held node FM (F-VOP none in the extraction, F-FM 7.9 fF) |
+| opamp | `docs/layout_opamp.png` | 191.3 x 67.5 um | input pair in one diffusion of 50 fingers, ABBA in two-finger units with a dummy at each end; cascodes and the PMOS mirror interdigitated likewise; tail and sink in rows; the cascode bias's M10 and M11 at the left edge; Cc and Rz beside the second stage, the coupling capacitor and its bent rhigh by the sink |
 
 The pictures are generated by `tools/layout_png.py` (`make pngs`).
 
-In the clean run of ab3e421 each of the three configurations ended SIGNOFF
-PASS: the kit's DRC clean, LVS matched (DAC 75 devices and 12 ports, op-amp
-15 devices and 6 ports with six dummies dropped), the planted layout fault
-(a unit of C1 drawn on C2's nodes) caught by LVS; LU.b as specified, the
-farthest N+ from a tie 4.71 um (DAC), 10.84 um (switches), 6.55 um
-(op-amp), against 20; no wide-line spacing error. Extracted wiring: 1,487
-fF (DAC), 1,321 fF (switches), 611 fF (op-amp). The
-capacitance that Magic puts on the signal nodes, over the three blocks
-(every capacitor on the node, couplings included; `signoff extract`): A 303
-fF, C1T 335 fF, VG 330 fF (56 of them in the op-amp), F 316 fF, where the
-schematics' estimates were 65 to 95 fF. What moved from schematic to
-extracted is in docs/failures.md (layout) and the results table: the op-amp's
-rows by under 2 deg and 2%, the switches' Ron up to 12.1 kohm (phi4) and
-1,881 ohm (phiR, limit 2,000) at ss_m40C_1v08, the bit cycles from 16.6 /
-5.8 uV to 75.6 / 55.5 uV at tt.
+In the clean run of edbd39e each of the three configurations ended SIGNOFF
+PASS: the kit's DRC clean, LVS matched (netgen: "Circuits match uniquely",
+26 devices in the DAC, 23 in the op-amp, 226 in the switches, as netgen
+counts them), the planted layout fault (a unit of C1 drawn on C2's nodes)
+caught by LVS; LU.b as specified, the farthest N+ from a tie 4.71 um (DAC),
+10.84 um (switches), 6.55 um (op-amp), against 20; no wide-line spacing
+error. Extracted wiring: 1,484 fF (DAC), 1,479 fF (switches), 619 fF
+(op-amp). The capacitance that Magic put on the signal nodes over the three
+blocks in the drawing of ab3e421 (every capacitor on the node, couplings
+included; `signoff extract`; not measured again since): A 303 fF, C1T 335 fF,
+VG 330 fF (56 of them in the op-amp), F 316 fF, where the schematics'
+estimates were 65 to 95 fF. What moved from schematic to extracted is in
+docs/failures.md (layout): the op-amp's rows by under 2 deg and 2%, the
+switches' Ron up to 12.3 kohm (phi4) and 1,815 ohm (phiR, limit 2,000) at
+ss_m40C_1v08, the bit cycles at tt from 16.6 / 5.8 uV on the schematics to
+75.6 / 55.5 uV on the first extracted drawing and 17.5 / 1.8 uV with phiF's
+T.
 
 ## Time
 
 With the core drawn, the whole-converter benches simulate the extracted
-blocks, whose wiring capacitors (about 3,400 fF over some 1,000 capacitors)
-make a transient slower: one transistor conversion took about 180 s in the
-sign-off with all 8 cores busy (bit_cycle: 1,416 s for 8 frames; adc_trim
-11,043 s for 54 and more), against
-140 s on the schematics. The op-amp as Magic writes it (217 fingers) would
-double that again; its merged netlist (tools/merge_fingers.py) is what is
-simulated. The clean CI run of ab3e421 (`.ci/run`, 8 cores, empty HOME,
-nothing else running) ran every configuration in signoff/ in 2,415 s and
-297.2 CPU-minutes (user and system time of all its runs, printed by
-`.ci/run`; three diagnostic runs beside it for its first ten minutes); it
-ended SIGNOFF FAIL only because rows that the extracted blocks miss were not
-yet on `signoff/pending`. The clean run of 78cbf5a (the same circuits and
-benches, with those rows listed; nothing else running) passed: SIGNOFF OPEN
-for adc.toml and SIGNOFF PASS for the three layout configurations, exit 0,
-the same values.csv to the last digit; the sign-off took 2,235 s (37 min 15
-s) and 282.5 CPU-minutes, and the whole `.ci/run` about 38 minutes.
-The budget of review R14 is 180 CPU-minutes and 30 minutes on 8 cores, so
-that a 2-core machine stays inside CI's 120 minutes: both are missed, and
-ci_time stays on `signoff/pending` with these figures. What is left is the
-trim searched on the model and only checked on transistors (adc_trim is 60%
-of the time), which waits for the model.
+blocks, whose wiring capacitors (about 3,600 fF) make a transient slower: one
+transistor conversion took about 170 s in the sign-off with all 8 cores busy
+(bit_cycle: 1,379 s for 8 frames; adc_trim 9,476 s for 55), against 140 s on
+the schematics. The op-amp as Magic writes it (220 fingers) would double
+that; its merged netlist (tools/merge_fingers.py) is what is simulated.
 
-Each bench in the run of ab3e421: its runs (corners and samples), the
+The clean CI run of edbd39e (`.ci/run` on a clean clone, 8 cores, empty
+HOME, nothing else running) passed, exit 0: SIGNOFF OPEN for adc.toml and
+SIGNOFF PASS for the three layout configurations. Its sign-off runs took
+2,172 s (36 min 12 s) and 273.8 CPU-minutes (user and system time of all its
+runs, printed by `.ci/run`), and the whole `.ci/run` about 36.5 minutes
+(02:46:32 to 03:22:56 by the clock). The clean runs before it: ab3e421 (the
+first extracted core) 2,415 s and 297.2 CPU-minutes, 78cbf5a 2,235 s and
+282.5 CPU-minutes. The budget of review R14 is 180 CPU-minutes and 30
+minutes on 8 cores, so that a 2-core machine stays inside CI's 120 minutes:
+both are missed, and ci_time stays on `signoff/pending` with these figures.
+What is left is the trim searched on the model and only checked on
+transistors (adc_trim is 58% of the time), which waits for the model.
+
+Each bench in the run of edbd39e: its runs (corners and samples), the
 whole-ADC frames they simulate, and the seconds of its runs summed (each
-run's first to last file write, 8 runs at a time; the sum, 18,254 s, matches
+run's first to last file write, 8 runs at a time; the sum, 16,370 s, matches
 the CPU time):
 
 | bench | runs | whole-ADC frames | seconds |
 |---|---|---|---|
-| adc_trim | 12 | 54 in the ten runs that printed their count (two runs of the four DC codes among them), more in the two that stopped | 11043 |
-| bit_cycle | 8 | 8 | 1416 |
-| osr_carry | 4 | 12 (the third of each run to its MSB strobe) | 1396 |
-| switch_stress | 4 | - (five switch blocks, 17.5 us) | 1060 |
-| adc_dc | 1 | 4 | 717 |
-| noise_table | 4 | - (.noise at 22 operating points) | 676 |
-| cmp_offset_src | 4 | - (28 trials of 2.4 us with the op-amp) | 605 |
-| cmp_offset | 8 | - (28 trials of 2.4 us) | 491 |
-| switch_ron | 4 | - | 345 |
-| integ_step | 4 | 8 (frame 0 to 22.75 us, frame 1 to its step-back) | 313 |
-| cmp_delay | 4 | - | 121 |
-| trim_steps, cmp_noise, opamp_ac, opamp_ug, bias_start | 28 | - | 70 |
+| adc_trim | 12 | 55 (its runs print their count; two runs of the four DC codes among them) | 9476 |
+| bit_cycle | 8 | 8 | 1379 |
+| osr_carry | 4 | 12 (the third of each run to its MSB strobe) | 1300 |
+| switch_stress | 4 | - (five switch blocks, 17.5 us) | 1224 |
+| adc_dc | 1 | 4 | 707 |
+| noise_table | 4 | - (.noise at 22 operating points) | 576 |
+| cmp_offset_src | 4 | - (28 trials of 2.4 us with the op-amp) | 481 |
+| cmp_offset | 8 | - (28 trials of 2.4 us) | 439 |
+| switch_ron | 4 | - | 375 |
+| integ_step | 4 | 8 (frame 0 to 22.75 us, frame 1 to its step-back) | 280 |
+| cmp_delay | 4 | - | 78 |
+| trim_steps, cmp_noise, opamp_ac, opamp_ug, bias_start | 28 | - | 55 |
 
 The three layout configurations (DRC, LVS, extraction, layout rules, the
 planted layout fault) take under two minutes together. The changes that
