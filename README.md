@@ -272,6 +272,7 @@ that everything that failed is on `signoff/pending`.
 
 ## Documents
 
+- `docs/datasheet.md`: pins, operating conditions, every row at every corner with its source and run, offset and gain, noise, power by block, what is unmet.
 - `docs/review.md`: each finding of the design reviews, its test or run, its result.
 - `docs/failures.md`: each design failure met, its cause and fix.
 - `docs/crossings.md`: the blocks' shortest benches at the crossings of the ranges.
