@@ -7,6 +7,7 @@
 #   make pngs       their pictures in docs/ (tools/layout_png.py)
 #   make BENCH      one bench at typical (CORNER=... for another corner)
 #   make crossings  each block's shortest bench at the crossings of the ranges
+#   make flow       the sequencer through the stock OpenROAD flow (bench flow: violations, slack, power)
 SHELL := /bin/bash
 CONFIG ?= signoff/adc.toml
 CORNER ?= tt_27C_1v20
@@ -18,7 +19,7 @@ BENCHES := adc_dc adc_trim osr_carry integ_step bit_cycle \
            opamp_ac opamp_ug bias_start vth_l switch_ron switch_stress \
            cmp_delay cmp_noise cmp_offset cmp_offset_src trim_steps noise_table
 
-.PHONY: all rtl gds netlists pngs test signoff crossings adc_osr clean $(BENCHES)
+.PHONY: all rtl gds netlists pngs test signoff crossings adc_osr flow clean $(BENCHES)
 
 all: rtl gds netlists
 	signoff sim $(CONFIG) adc_dc --corner $(CORNER) --out build/sim/adc_dc -j 1
@@ -56,6 +57,10 @@ signoff: rtl gds netlists
 
 $(BENCHES): rtl gds netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@ -j 1
+
+# The sequencer through the stock OpenROAD flow (flow/, signoff/parts/flow.toml), in build/sim/flow.
+flow:
+	signoff sim $(CONFIG) flow --corner $(CORNER) --samples 0 --out build/sim/flow -j 1
 
 # The sixteen-frame run of MODE = 1 at typical, outside CI (extra/osr16.toml, about 40 minutes):
 # the mean step of eight codes for a 0.5 LSB step of the input.
