@@ -110,3 +110,9 @@ def test_main_on_empty_folder_fails_and_prints_no_figure(tmp_path):
                           capture_output=True, text=True, cwd=pathlib.Path(__file__).parent.parent)
     assert done.returncode != 0
     assert " = " not in done.stdout
+
+
+def test_design_rule_misses_counted():
+    # two fanout rows; the path's slack row is not one
+    assert F.design_rule_misses(text("sta_fanout.rpt")) == 2
+    assert F.design_rule_misses(text("sta_known.rpt")) == 0

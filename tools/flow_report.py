@@ -52,6 +52,16 @@ def worst_slack(text, where="sta report"):
     return min(setup, hold), setup, hold
 
 
+def design_rule_misses(text, where="sta report"):
+    """Pins over a max slew, capacitance or fanout limit at one corner
+    (report_check_types -violators): the rows that end in (VIOLATED) and are
+    not a path's slack. The section's own title must be there."""
+    if not re.search(r"(?m)^max (slew|capacitance|fanout)\s*$", text) and "VIOLATED" in text.replace("slack (VIOLATED)", ""):
+        raise FlowReportError(f"{where}: violators without their section")
+    return sum(1 for line in text.splitlines()
+               if line.rstrip().endswith("(VIOLATED)") and "slack" not in line)
+
+
 def drc_items(text, where="6_drc.lyrdb"):
     """Items of a KLayout report database: a list of (rule, description), from
     a report of the kit's deck on cell sar_seq."""
@@ -147,8 +157,11 @@ def main(argv):
     folder = pathlib.Path(argv[1])
     try:
         total, parts = violations(folder)
-        slow = worst_slack(_read(folder / "flow_sta_slow.rpt"), "flow_sta_slow.rpt")
-        fast = worst_slack(_read(folder / "flow_sta_fast.rpt"), "flow_sta_fast.rpt")
+        slow_text = _read(folder / "flow_sta_slow.rpt")
+        fast_text = _read(folder / "flow_sta_fast.rpt")
+        slow = worst_slack(slow_text, "flow_sta_slow.rpt")
+        fast = worst_slack(fast_text, "flow_sta_fast.rpt")
+        drv = (design_rule_misses(slow_text, "flow_sta_slow.rpt"), design_rule_misses(fast_text, "flow_sta_fast.rpt"))
         power_text = _read(folder / "flow_power.rpt")
         power = power_uw(power_text, "flow_power.rpt")
         pins = annotated(power_text, "flow_power.rpt")
@@ -163,6 +176,9 @@ def main(argv):
     print(f"slack_fast_ns = {fast[0]:.4f}")
     print(f"setup_fast_ns = {fast[1]:.4f}")
     print(f"hold_fast_ns = {fast[2]:.4f}")
+    # slew, capacitance and fanout limits: printed, not part of violations
+    print(f"drv_slow = {drv[0]}")
+    print(f"drv_fast = {drv[1]}")
     print(f"power_uw = {power:.3f}")
     print(f"power_pins_annotated = {pins}")
 
