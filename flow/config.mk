@@ -21,10 +21,11 @@ export HOLD_SLACK_MARGIN  = 0.2
 export SETUP_SLACK_MARGIN = 0.2
 
 # Liberty's fanout limit of 8 binds the clock tree too (signoff help closing):
-# at a buffer distance of 100 um the root buffer drove 16 here; at 30 no pin
-# is over the limit (report_check_types in flow_sta_*.rpt).
+# at a buffer distance of 100 um the root buffer drove 16 here. At 30, 50 and
+# 70 no pin is over the limit (report_check_types in flow_sta_*.rpt), with a
+# clock tree of 11.5, 7.5 and 5.5 uW: 70 um.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 30
+export CTS_BUF_DISTANCE = 70
 
 # No decap cells among the fillers (signoff help closing).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
