@@ -491,3 +491,20 @@ netlists (`signoff sim`, tt_27C_1v20 unless named).
   same figures at tt_27C_1v20, cmp_delay 18 s, delay_ns 21.88 against 21.80, power_uw 1.434 against 1.446. A 2 ns
   cap outside the windows stopped cmp_delay at its third strobe ('Timestep too small', 13.8 us), with or without
   the windows.
+
+## Sequencer through the flow: design failures
+
+Runs of flow/run.sh in build/ and `signoff sim signoff/adc.toml flow` (routed layout, the flow's own
+extraction).
+
+- **Routing took 7 minutes.** With the platform's own routing tracks. Tracks at 0.48 / 0.42 um on Metal1 to 5
+  and a layer adjustment of 0.3 (flow/config.mk) brought it to 2 min 50 s.
+- **Clock root buffer over its fanout limit.** At a clock-tree buffer distance of 100 um the root buffer drove
+  16 pins against the Liberty's limit of 8. At 30, 50 and 70 um no pin is over it, and the sequencer takes
+  19.8, 15.7 and 13.8 uW at typical; 70 um is kept.
+- **Density and coverage violations on the routed block (open).** The kit's KLayout deck finds 15 density
+  violations without fill and 12 with the flow's metal fill (Activ and GatPoly global density, Metal1 to 5
+  global density, Metal1 to 4 coverage of 800 um windows, on a 181 um block). The kit's filler script added
+  no shapes in batch mode (-zz) and did not finish in 10 minutes with -z. One recorded attempt; on
+  signoff/pending (flow_violations).
+

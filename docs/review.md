@@ -24,7 +24,7 @@ the op-amp as extracted (README, Layout).
 | S1 midscale DNL bench blind to errors equal in every slot | `adc_trim` takes the width of code 511 from one conversion that gives 511: last strobe value less the MSB strobe value (tools/adcmeas/codes.py, width_511); test_width_sees_errors_equal_in_every_slot puts +30 uV after every strobe and reads 1.46 LSB, where final residues read 1.00 | fixed; test passes |
 | S2 overload reset fires on valid inputs near the range ends in MODE = 1 | the automatic reset on four end codes is removed from rtl/sar_seq.sv; CF is cleared only by RST_N, on entering MODE = 1 and in every Nyquist sampling slot. A recovery run after a long overload needs the model | fixed in the logic; recovery bench open on signoff/pending |
 | S3 phi4's lifted gate exceeds 1.65 V at the start of a sample | phi4's gate is lifted from node A (its A side), not from VIN: G - A = k VDD whatever VIN (analog/switches.spice); `switch_stress` prints the peak gate-to-terminal voltage of every lifted device (row gate_stress, max 1.65 V, every corner; also at the crossings, docs/crossings.md) | fixed another way than suggested: 1.41 to 1.49 V at the four corners in the CI run of fa7c3bf (the bench steps at 1 ns since it stopped at ff_85C_1v32), 1.21 to 1.609 V at the four crossings |
-| S4 power row leaves out the sequencer | adc_dc adds the sequencer's 20 uW budget to the measured analog power until the routed sequencer's power exists | open: routed sequencer power on signoff/pending |
+| S4 power row leaves out the sequencer | adc_dc adds the sequencer's 20 uW budget to the measured analog power until the routed sequencer's power exists | measured, not yet in power_typical: the routed sequencer (bench flow, row sequencer_power): 13.76 uW at typical, 1.20 V, 2 MHz, activity of three frames on the routed netlist (signoff sim run of the flow bench); adc_dc still adds the 20 uW budget |
 | R12 noise floor above both SNDR rows | `noise_table` prints `n_cf_uv` (charge put on CF: sampling, CF reset, C1, transfers, shares, step-backs, C2 resets) and `n_decision_uv` (op-amp at the strobe, and the comparator, now simulated in the same bench) beside the total; rows noise_cf (150 uV) and noise_decision (30 uV) at every corner, estimates from .noise; four attempts in scratch copies (docs/failures.md, noise): a 40 pF low-pass ahead of the comparator, the comparator's capacitors at 6 pF, Cc at 7.5 pF, and the first and third together | open: both rows and noise_total miss (best of the attempts 160.5 / 189.4 uV on CF and 38.6 / 43.9 uV at the decision, tt / ff_85C_1v32); on signoff/pending with the analysis |
 | R13 charge per slot at 85 C | `bit_cycle` at every corner and with 4 mismatch samples, rows bit_cycle_keep, bit_cycle_step and their _mc rows now at 20 uV (architecture.md, Budgets); phiF made a T (P2), seven attempts at the T's dummies and F's leakage balance (docs/failures.md, layout); the cause at 85 C (the p+ junctions and lifted dummy gates on F, F's floating time) not changed further | step rows met; kept slots open at ss_85C_1v08 (34.3 uV) and ff_85C_1v32 (48.0 uV), and in one mismatch sample (23.8 uV) (clean CI run of edbd39e); on signoff/pending |
 | R14 CI cost | 21 fewer MOS in the switches (227 in the converter); adc_trim: the first code's width from the strobes of its first conversion where that gives 384 to 509 (codes 510 and 511 found missing at once), the second code by the nominal slope, its DC codes in one four-frame run; xtrtol = 7 tried and dropped (stops); osr_carry in place of adc_osr, integ_step's second frame after a reset in mid-conversion, the comparator benches' 0.2 ns steps only after strobes (docs/failures.md, whole ADC); the trim searched on the model waits for the model | see README, "Time": the clean run's CPU-minutes and wall time, and each bench's conversions and seconds |
@@ -32,6 +32,7 @@ the op-amp as extracted (README, Layout).
 | R16 style of headers | trimmed in analog/switches.spice and rtl/sar_seq.sv, the blocks touched in this change; the others when next touched | partly done |
 | R17 code 512's width | `adc_trim` reads code 512's width at the trim code from one conversion that gives 512 or 513 (codes.width_512: MSB strobe less the last, T513 decided after the kept MSB and eight stepped-back slots) and prints w512_trimmed_lsb, dnl_mid_511_lsb, dnl_mid_512_lsb and dnl_mid_lsb, the worse of the two; tests/test_adcmeas.py plants 30 uV in every slot with C1/C2 set so that code 511 reads 1.00 LSB, and reads code 512 0.54 LSB wide (DNL 0.46), and tells e_k from e_s by swapping them | tests pass; transistor figures in the README results table |
 | R18 residue-carry bench measures 0/0 | `osr_carry`: MODE = 1, VIN 5 mV above 0.85 V, three frames at every corner, row osr_carry (at least 0.98). The judged fraction is (V3 - V2)/(R2 - R1) with Rn the residue at the end of frame n, which assumes nothing of frame 1; R18's (V3 - V2)/(V2 - V1) is printed beside it (carry_frac_r18). `make adc_osr` keeps the sixteen-frame run outside CI | see README results table; `make adc_osr` at 9165fc1: mean step 0.625 LSB for a 0.5 LSB input step (0.25 to 0.75) |
+| flow rows (flow_violations, flow_slack_slow, flow_slack_fast) | bench flow: the stock OpenROAD flow, routed, timed at the slow and fast Liberty each alone with a 5% derate | slack met (0.585 ns slow, 0.174 ns fast, both hold; signoff sim run); violations open: 12, all density and coverage (docs/failures.md, sequencer) |
 | P1 the first share after reset is off (found by osr_carry) | frame 1 took 0.3 to 0.67 mV more off CF than frame 2: phi2's dummies, charged only while phi2 is closed, opened their first time from an unlifted gate. The first clearing cycle now closes phi2 (rtl/sar_seq.sv); osr_carry's d1_minus_d2_uv and carry_frac_r18 show it | fixed: D1 - D2 from +299 to -39.6 uV at tt_27C_1v20 (scratch run of this netlist, docs/failures.md); every corner in the README results table |
 | P2 charge per slot on the drawn blocks (found by bit_cycle on the extracted netlists) | bit_cycle at tt_27C_1v20, scratch runs with one block extracted at a time: the DAC's first drawing coupled C1T into B and VG (71 fF) and A into F (18 fF): 510 / 1,148 uV; the switches' first drawing put 18.6 fF between F and VOP: 191.8 / 198.0 uV; after the T switch (f6ddde5) bit_cycle with the switches extracted at tt, ss_85C, ff_85C and 4 mismatch samples at tt, switch_ron and switch_stress at four corners (docs/failures.md, layout) | DAC redrawn (couplings under 1 fF); phiF made a T through a held node FM: F-VOP 0 fF extracted; clean CI run of edbd39e: keep / step 17.5 / 1.8 uV at tt, 8.7 / 15.7 at ss_m40C_1v08, 34.3 / 4.9 at ss_85C_1v08, 48.0 / 16.7 at ff_85C_1v32: bit_cycle_step met, bit_cycle_keep open at the 85 C corners (F's leakage while it floats); mismatch keep up to 23.8 (open), step up to 7.5 (met) |
 | P3 the op-amp's cascode bias has a state of no current (found on the extracted op-amp at ss_m40C_1v08) | bit_cycle at ss_m40C_1v08 with each block extracted in turn; a unity-gain start-up of the op-amp and bias alone (docs/failures.md, layout); after the fix, the same start-up deck on the merged extraction at five corners, and integ_step, osr_carry, bit_cycle and opamp_ac at ss_m40C_1v08 (`signoff sim`, extracted blocks) | fixed (0c3fe9e): M8's gate from VBN through M10 and the diode M11; VOP settled by 3 us at every corner of the deck; integ_step 0.043 mV, osr_carry 0.9993, bit_cycle 54.1 / 64.8 uV (F-VOP, P2) at ss_m40C_1v08; in the clean CI run of edbd39e (with P2's T) every row at ss_m40C_1v08 has its figure: integrator_settling 0.031 mV, osr_carry 0.99975, codes_trimmed 0.43 LSB, bit_cycle 8.7 / 15.7 uV, bias_startup 1.84 us |
