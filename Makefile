@@ -17,7 +17,7 @@ LAYOUTS := dac switches opamp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := adc_dc adc_trim osr_carry integ_step bit_cycle \
            opamp_ac opamp_ug bias_start vth_l switch_ron switch_stress \
-           cmp_delay cmp_noise cmp_offset cmp_offset_src trim_steps noise_table
+           cmp_delay cmp_noise cmp_offset cmp_offset_src trim_steps noise_table model
 
 .PHONY: all rtl gds netlists pngs test signoff crossings adc_osr flow clean $(BENCHES)
 
