@@ -121,6 +121,8 @@ def fit_params():
           "unity gain cancels it to Vos/A); e_keep_uv and e_step_uv 0 (charge per slot: no deck under a "
           "whole conversion gives it)")
     print("# n_cf_uv and n_dec_uv are estimates from .noise (noise_table)")
+    print("# the residue's leak in MODE = 1 comes from the model's own finite gain (a0_db); osr_carry's carry_frac "
+          "(a three-frame transistor run) is not rerun here")
     p["seed"] = SEED_NOISE
     return p
 
