@@ -1,7 +1,6 @@
 """Tests of the real-number model (model/*.sv under rtl/sar_seq.sv) in Icarus: ideal codes, the
 residue carried in MODE = 1, and parameter files that must stop the run."""
 import pathlib
-import shutil
 import subprocess
 
 import numpy as np
@@ -10,9 +9,6 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/sar_seq.sv", "model/sar_adc.sv", "model/adc_model_top.sv", "model/tb_codes.sv"]
 LSB = 0.6 / 1024
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="never taken: CI installs Icarus")
-
 
 @pytest.fixture(scope="module")
 def vvp(tmp_path_factory):
