@@ -6,6 +6,7 @@
 #   make gds        the drawn blocks' layouts (layout/CELL.py -> build/gds/CELL.gds)
 #   make pngs       their pictures in docs/ (tools/layout_png.py)
 #   make BENCH      one bench at typical (CORNER=... for another corner)
+#   make logic      the sequencer's self-checking bench around the model, in Icarus (bench logic)
 #   make crossings  each block's shortest bench at the crossings of the ranges
 #   make flow       the sequencer through the stock OpenROAD flow (bench flow: violations, slack, power)
 SHELL := /bin/bash
@@ -19,7 +20,7 @@ BENCHES := adc_dc adc_trim osr_carry integ_step bit_cycle \
            opamp_ac opamp_ug bias_start vth_l switch_ron switch_stress \
            cmp_delay cmp_noise cmp_offset cmp_offset_src trim_steps noise_table model
 
-.PHONY: all rtl gds netlists pngs test signoff crossings adc_osr flow clean $(BENCHES)
+.PHONY: all rtl logic gds netlists pngs test signoff crossings adc_osr flow clean $(BENCHES)
 
 all: rtl gds netlists
 	signoff sim $(CONFIG) adc_dc --corner $(CORNER) --out build/sim/adc_dc -j 1
@@ -29,6 +30,11 @@ rtl: build/rtl/sar_seq.vvp
 build/rtl/sar_seq.vvp: rtl/sar_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
+
+# The sequencer's self-checking bench and reset test around the model (tests/logic/sar_seq_tb.sv,
+# tools/logic_bench.py); the sign-off runs the same command as bench logic.
+logic:
+	python3 -m tools.logic_bench
 
 gds: $(LAYOUTS:%=build/gds/%.gds)
 
