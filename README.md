@@ -15,9 +15,12 @@ switches and the op-amp are laid out by short KLayout scripts (`layout/`),
 clean in the kit's DRC and in LVS, and extracted; the whole-converter benches
 simulate those three blocks as extracted, the bias and the comparator as
 schematics. The sequencer is synthesisable SystemVerilog that runs inside
-ngspice through d_cosim. There is no real-number model and no trim procedure
-on the model yet; these, and every figure not met, are listed in
-`signoff/pending`.
+ngspice through d_cosim; it also drives a real-number model of the analog
+side (`model/`), whose parameters come from block runs at each corner, it has
+a self-checking bench around that model, and it goes through the stock
+OpenROAD flow. The trim is still searched on transistors (the model's search
+is printed beside it but not yet checked on transistors). What is not built,
+and every figure not met, is listed in `signoff/pending`.
 
 ## How it works
 
@@ -68,17 +71,20 @@ the first share. Slot table: rtl/sar_seq.sv and the plan's architecture.
 ## Results
 
 Every figure below is from the whole sign-off run by `.ci/run` on a clean
-clone of commit edbd39e (`signoff run signoff/adc.toml -j 8`, its
+clone of commit 7b96402 (`signoff run signoff/adc.toml -j 8`, its
 build/signoff/adc/spec/values.csv and run logs): the DAC, the switches and
 the op-amp **extracted** from their layouts (capacitance only), the bias and
 the comparator as schematics; worst value over the corners and mismatch
-samples that each row names; the noise figures are estimates from .noise.
-Rows not met are on `signoff/pending` with their reasons; the model, logic
-and flow rows have no figure yet. Against the clean run of ab3e421, this run
-has the op-amp's start-up path (the conversions at ss_m40C_1v08 now start),
-the DAC's trim re-centred on its drawn loads, and phiF made a T switch
-through a held node, which removes the F-VOP coupling of the switches'
-drawing (docs/failures.md, layout; review P2, P3, P5).
+samples that each row names; the noise figures are estimates from .noise;
+the SNDR and DNL rows come from the **model** (bench model, its parameters
+from that run's block benches); the logic and flow rows from the RTL and the
+routed sequencer. The circuits are those of edbd39e, whose clean run gave
+the same transistor figures. Rows not met are on `signoff/pending` with their
+reasons. Against the clean run of ab3e421, the core has the op-amp's
+start-up path (the conversions at ss_m40C_1v08 now start), the DAC's trim
+re-centred on its drawn loads, and phiF made a T switch through a held node,
+which removes the F-VOP coupling of the switches' drawing (docs/failures.md,
+layout; review P2, P3, P5).
 
 | row | limit | worst figure (where; values) | status |
 |---|---|---|---|
@@ -91,16 +97,16 @@ drawing (docs/failures.md, layout; review P2, P3, P5).
 | integrator_settling | <= 0.29 | 0.0312 mV (ss_m40C_1v08; 4 values) | met |
 | bias_startup | <= 10 | 1.84394 us (ss_m40C_1v08; 4 values) | met |
 | power_typical | <= 300 | 160.079 uW (tt_27C_1v20; 1 values) | met |
-| sndr_nyquist | >= 56 | no figure | pending |
-| sndr_osr32 | >= 72 | no figure | pending |
+| sndr_nyquist | >= 56 | 53.847 dB, model (ff_85C_1v32; 4 values: 54.9 tt, 56.1 ss_m40C, 55.2 ss_85C) | unmet, pending |
+| sndr_osr32 | >= 72 | 70.958 dB, model (ff_85C_1v32; 4 values: 72.7 tt, 75.2 ss_m40C, 73.1 ss_85C) | unmet, pending |
 | model_agreement | <= 1 | no figure | pending |
-| sndr_osr32_stretch | >= 78 (stretch) | no figure (bench model not built) | stretch |
-| dnl_nyquist_stretch | <= 0.3 (stretch) | no figure (bench model not built) | stretch |
-| logic_bench | <= 0 | no figure | pending |
-| logic_reset | <= 0 | no figure | pending |
-| flow_violations | <= 0 | no figure | pending |
-| flow_slack_slow | >= 0 | no figure | pending |
-| flow_slack_fast | >= 0 | no figure | pending |
+| sndr_osr32_stretch | >= 78 (stretch) | 70.958 dB, model (ff_85C_1v32; 4 values) | stretch |
+| dnl_nyquist_stretch | <= 0.3 (stretch) | 0.0626 LSB, model, static (ss_m40C_1v08; 4 values) | stretch |
+| logic_bench | <= 0 | 0  (tt_27C_1v20; 1 values) | met |
+| logic_reset | <= 0 | 0  (tt_27C_1v20; 1 values) | met |
+| flow_violations | <= 0 | 12  (tt_27C_1v20; 1 values) | unmet, pending |
+| flow_slack_slow | >= 0 | 0.5849 ns (tt_27C_1v20; 1 values) | met |
+| flow_slack_fast | >= 0 | 0.1741 ns (tt_27C_1v20; 1 values) | met |
 | osr_carry | >= 0.98 | 0.99919  (ff_85C_1v32; 4 values) | met |
 | ron_phiM | <= 400 | 244.579 ohm (ss_m40C_1v08; 4 values) | met |
 | ron_phi2 | <= 400 | 338.778 ohm (ss_m40C_1v08; 4 values) | met |
@@ -129,6 +135,7 @@ drawing (docs/failures.md, layout; review P2, P3, P5).
 | noise_total | <= 110 | 251.443 uV, estimate from .noise (ff_85C_1v32; 4 values) | unmet, pending |
 | noise_cf | <= 150 | 235.03 uV, estimate from .noise (ff_85C_1v32; 4 values) | unmet, pending |
 | noise_decision | <= 30 | 90.9373 uV, estimate from .noise (ss_85C_1v08; 4 values) | unmet, pending |
+| sequencer_power | <= 20 | 13.76 uW (tt_27C_1v20; 1 values) | met |
 | bit_cycle_keep | <= 20 | 48.038 uV (ff_85C_1v32; 4 values: 17.5 tt, 8.7 ss_m40C, 34.3 ss_85C) | unmet, pending |
 | bit_cycle_step | <= 20 | 16.721 uV (ff_85C_1v32; 4 values) | met |
 | bit_cycle_keep_mc | <= 20 | 23.79 uV (tt_27C_1v20 sample 4; 4 values) | unmet, pending |
@@ -151,6 +158,47 @@ schematic, outside CI; 45 min 52 s beside a CI run) converted eight times at
 a step of 0.625 LSB for the 0.5 LSB step of the input (project row 0.25 to
 0.75, met; 0.75 on the netlist of 79f6ad3). Nyquist mode can only give 0 or
 1 there: the residue carried on CF is what resolves the half LSB.
+
+## Model, sequencer bench and flow
+
+- **Model.** `model/sar_adc.sv` describes the analog side as charge
+  equations on C1, C2 and CF, edge by edge through the sequencer's phases:
+  sampling on C2's bottom plate, the MSB transfer, the share of C1 with A's
+  load at the ratio that the trim code sets, the step-back, the C2 reset in
+  unity gain, the op-amp's finite gain and a first-order settle to each
+  strobe, the comparator's threshold, the residue carried on CF in MODE = 1.
+  rtl/sar_seq.sv drives it unchanged (`model/adc_model_top.sv`). At each
+  corner the bench `model` (tools/model_bench.py) runs trim_steps, opamp_ac,
+  cmp_offset_src and noise_table on the blocks as the sign-off has them
+  (DAC, switches and op-amp extracted), fits and prints the parameters,
+  searches the trim code on the model (codes 511 and 512), and prints the
+  SNDR at Nyquist rate (-3 dBFS, 4096 coherent conversions), the SNDR in
+  MODE = 1 in a 244 Hz band at OSR 32, and the static DNL over all codes.
+  Noise enters as fixed-seed draws of noise_table's two parts, estimates from
+  .noise. Not in the model yet: the charge per slot (zero, printed), the
+  op-amp's offset, switch charge injection. At tt_27C_1v20 its four DC codes
+  (noise off, trim code 8) are 63, 319, 702, 959 against the transistors'
+  62, 318, 702, 959 (adc_dc), a check by hand; adc_trim does not print the
+  comparison (agree_lsb) yet.
+- **Sequencer bench.** `make logic` (bench `logic`, rows logic_bench and
+  logic_reset) runs tests/logic/sar_seq_tb.sv in Icarus around the model at
+  its ideal values. It checks every phase at every half-cycle of reset,
+  clearing and each frame against its own copy of the slot table, the pairs
+  of phases that must not overlap (at least half a cycle apart), EOC and
+  DOUT, the codes in both modes, overload at both ends, mode changes in
+  mid-frame and in cycle 127, recovery from 48 overloaded frames in MODE = 1
+  and a reset in mid-conversion. It prints `failures` and `unknown_outputs`
+  (any X or Z on an output after reset). The planted fault logic_overlap
+  (phiR closing over phi2's last half-cycle) must fail logic_bench.
+- **Flow.** `make flow` takes rtl/sar_seq.sv through the stock
+  OpenROAD-flow-scripts flow on ihp-sg13g2 (flow/run.sh, in the bench's run
+  folder): read with read_slang, the slow and fast Liberty repaired in one
+  run, the 2 MHz clock in flow/sar_seq.sdc. The routed design is timed at
+  the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each alone,
+  with a 5% derate; its power at the typical Liberty (1.20 V, 25 C) with the
+  activity of three frames simulated in Icarus on the routed netlist. The
+  181 x 181 um block routes with no routing or antenna violation; the kit's
+  density and coverage rules are not met (flow_violations, open).
 
 ## Layout
 
@@ -204,18 +252,21 @@ transistor conversion took about 170 s in the sign-off with all 8 cores busy
 the schematics. The op-amp as Magic writes it (220 fingers) would double
 that; its merged netlist (tools/merge_fingers.py) is what is simulated.
 
-The clean CI run of edbd39e (`.ci/run` on a clean clone, 8 cores, empty
-HOME, nothing else running) passed, exit 0: SIGNOFF OPEN for adc.toml and
-SIGNOFF PASS for the three layout configurations. Its sign-off runs took
-2,172 s (36 min 12 s) and 273.8 CPU-minutes (user and system time of all its
-runs, printed by `.ci/run`), and the whole `.ci/run` about 36.5 minutes
-(02:46:32 to 03:22:56 by the clock). The clean runs before it: ab3e421 (the
-first extracted core) 2,415 s and 297.2 CPU-minutes, 78cbf5a 2,235 s and
-282.5 CPU-minutes. The budget of review R14 is 180 CPU-minutes and 30
+The clean CI run of 7b96402 (`.ci/run` on a clean clone, 8 cores, empty
+HOME, nothing else running) passed, exit 0: SIGNOFF
+OPEN for adc.toml and SIGNOFF PASS for the three layout configurations. Its
+sign-off runs took 2,505 s (41 min 45 s) and 319.2 CPU-minutes (user and
+system time of all its runs, printed by `.ci/run`), and the whole `.ci/run`
+about 42 minutes (04:03:01 to 04:45:02 by the clock): the bench model adds
+1,647 s of runs (its block benches and Icarus at four corners), the flow
+165 s and the logic bench 14 s. The clean runs before it: edbd39e (no model,
+logic bench or flow) 2,172 s and 273.8 CPU-minutes; ab3e421 (the first
+extracted core) 2,415 s and 297.2 CPU-minutes. The budget of review R14 is 180 CPU-minutes and 30
 minutes on 8 cores, so that a 2-core machine stays inside CI's 120 minutes:
 both are missed, and ci_time stays on `signoff/pending` with these figures.
 What is left is the trim searched on the model and only checked on
-transistors (adc_trim is 58% of the time), which waits for the model.
+transistors (adc_trim is half of the time), which now waits for adc_trim
+to take the model's trim code and only check it.
 
 Each bench in the run of edbd39e: its runs (corners and samples), the
 whole-ADC frames they simulate, and the seconds of its runs summed (each

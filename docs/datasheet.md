@@ -14,10 +14,11 @@ the clean CI run of commit edbd39e (`.ci/run` on a clean clone,
 **extracted** from their layouts (capacitance only), the bias cell and the
 comparator as **schematics**, the sequencer RTL (rtl/sar_seq.sv) through
 d_cosim. Noise figures are **estimates from .noise**: ngspice has no periodic
-noise analysis and its devices are silent in transient. The real-number
-model is not built yet: no figure here comes from a model, and the model's
-rows (SNDR at Nyquist rate and at OSR 32, DNL over all codes, the model's
-agreement with the transistors) have no figure.
+noise analysis and its devices are silent in transient. Figures marked
+**model** come from the real-number model (model/sar_adc.sv, bench model) in
+the clean CI run of 7b96402, with its parameters from that run's block
+benches at each corner; the model has no charge per slot, op-amp offset or
+switch charge yet (signoff/pending, model).
 
 ## Pins
 
@@ -80,8 +81,11 @@ tt_27C_1v20.
 | noise_cf, charge put on CF, estimate from .noise (uV rms) | <= 150 | **191.5** | 142.7 | **179.4** | **235.0** | unmet |
 | noise_decision, op-amp at the strobe and comparator, estimate from .noise (uV rms) | <= 30 | **80.5** | **88.2** | **90.9** | **89.4** | unmet |
 | power_typical (uW) | <= 300 | 160.1 | | | | met |
-| SNDR at Nyquist rate, -3 dBFS, model | >= 56 dB | no figure: model not built | | | | pending |
-| SNDR at OSR 32, 244 Hz band, model | >= 72 dB | no figure: model not built | | | | pending |
+| SNDR at Nyquist rate, -3 dBFS, **model** (dB) | >= 56 | **54.9** | 56.1 | **55.2** | **53.8** | unmet |
+| SNDR at OSR 32, 244 Hz band, MODE = 1, **model** (dB) | >= 72 | 72.7 | 75.2 | 73.1 | **71.0** | unmet at ff |
+| SNDR at OSR 32, stretch, **model** (dB) | >= 78 | 72.7 | 75.2 | 73.1 | 71.0 | stretch, printed |
+| DNL over all codes, static, **model** (LSB) | stretch <= 0.3 | 0.063 | 0.063 | 0.063 | 0.063 | stretch, printed |
+| trim code the model picks (bench model) | | 8 | 9 | 9 | 7 | |
 
 ## Offset and gain
 
@@ -127,8 +131,9 @@ Typical, tt_27C_1v20, 1.20 V, same run:
 | op-amp with the bias cell (opamp_ac idd_ua) | 113.9 uA, 136.7 uW |
 | comparator at its strobe rate (cmp_delay power_uw) | 1.43 uW |
 | analog supply of the whole converter in conversion (adc_dc power_analog_uw) | 140.1 uW |
-| sequencer: the budget of 20 uW, not yet the routed sequencer's figure | 20 uW |
+| sequencer: the budget that power_typical adds | 20 uW |
 | power_typical | 160.1 uW |
+| routed sequencer (bench flow, typical Liberty, 1.20 V, 2 MHz, activity of three frames; CI run of 7b96402), not yet in power_typical | 13.8 uW |
 
 ## Layout
 
@@ -141,6 +146,15 @@ Typical, tt_27C_1v20, 1.20 V, same run:
 DRC clean and LVS matched for each (the layout configurations in the same
 run ended SIGNOFF PASS); README, "Layout".
 
+## Sequencer
+
+Clean CI run of 7b96402. The self-checking bench around the model (bench
+logic) prints failures 0 and unknown outputs after reset 0. Through the stock
+OpenROAD flow the sequencer routes in a 181 x 181 um block with no routing or
+antenna violation; worst slack 0.585 ns at the slow corner and 0.174 ns at
+the fast, both hold, with a 5% derate; 12 violations of the kit's density
+and coverage rules are open.
+
 ## Not met, and why
 
 - Charge per kept slot at 85 C (bit_cycle_keep 34.3 and 48.0 uV at the two
@@ -150,10 +164,14 @@ run ended SIGNOFF PASS); README, "Layout".
 - Noise (all three noise rows): the op-amp's noise sampled in the C2 resets,
   shares and at the strobe; out of reach within the power budget by the
   architecture's arithmetic, four recorded attempts (docs/failures.md, noise).
-- Not built yet: the real-number model (and with it the SNDR rows, the
-  model's DNL over all codes and its agreement with the transistors), the
-  trim procedure on the model, the sequencer's self-checking bench and reset
-  test, its OpenROAD flow and routed power.
+- SNDR on the model (54.9 dB at typical against 56; 71.0 dB at OSR 32 at
+  ff_85C_1v32 against 72): the noise that feeds the model, above R12's
+  budget (the noise rows above).
+- The sequencer's density and coverage rules on the routed block (12).
+- Not built yet: the model's agreement with the transistors printed by
+  adc_trim (agree_lsb), the trim checked on transistors at the model's code,
+  the charge per slot in the model, the circuit fault that moves a model
+  figure, the transistor run of overload recovery.
 - Crossings outside CI (docs/crossings.md): switch Ron at slow MOS with fast
   passives at 1.08 V and -40 C, and bit_cycle at three crossings.
 - The whole list, with figures: signoff/pending.
@@ -161,5 +179,5 @@ run ended SIGNOFF PASS); README, "Layout".
 ## Plots not drawn yet
 
 The model's spectra in both modes, DNL and INL over all codes and the trim
-codes per corner and seed as plots wait for the model; the trim codes picked
-on transistors are in the table above.
+codes per corner and seed as plots: not drawn yet; the figures are in the
+table above.

@@ -508,3 +508,10 @@ extraction).
   no shapes in batch mode (-zz) and did not finish in 10 minutes with -z. One recorded attempt; on
   signoff/pending (flow_violations).
 
+## Model: design failures
+
+- **The model's parameter file was silently ignored.** Symptom: tests/test_model_sv.py set a parameter and
+  the model's codes did not move. Cause: Icarus compares strings in a `case` statement wrongly (a VVP ERROR
+  line, exit status 0), so no parameter name matched and every one was skipped. Fix: an if-chain over the
+  names in model/sar_adc.sv, and tools/model_bench.py fails on any ERROR or FATAL in vvp's output.
+

@@ -15,14 +15,14 @@ the op-amp as extracted (README, Layout).
 | R3 op-amp and comparator headroom at VREFM | `vth_l` (Vth against L at ss_m40C_1v08), `opamp_ac` tail_margin_mv (row opamp_tail_margin), `cmp_delay` at every corner (row cmp_delay) | see README results table |
 | R4 noise budget at 4 pF | C1 = C2 = CF = 10 pF in analog/dac.spice; `cmp_noise` (estimate from .noise); `noise_table`: each sampling, reset and transfer event of a Nyquist conversion as a .noise of adc_core, and the input-referred total (row noise_total, project, max 110 uV, every corner; docs/noise.md) | bench built; the total misses at every corner (estimate from .noise, see README): open on signoff/pending |
 | R5 switch charge depended on the decision | slot table in rtl/sar_seq.sv (phiF opens and phiR closes once a slot whatever the decision; CF held aside before phi2 opens); `bit_cycle` at ff_85C_1v32 | see README results table |
-| R6 CF never cleared on under-range or after reset | reset sequence in rtl/sar_seq.sv (all phases open, one dead cycle, 20 clearing cycles, MODE stored as 0); the end-code rule of R6 was removed after S2; the logic bench cases are not built yet | open: logic bench on signoff/pending |
+| R6 CF never cleared on under-range or after reset | reset sequence in rtl/sar_seq.sv (all phases open, one dead cycle, 20 clearing cycles, MODE stored as 0); the end-code rule of R6 was removed after S2; the logic bench (tests/logic/sar_seq_tb.sv, bench logic): overload at both ends in both modes, reset in mid-conversion with MODE high and a second reset during clearing, mode changes in mid-frame and in cycle 127 | logic bench met on the model at ideal values (failures 0, unknown_outputs 0; clean CI run of 7b96402); the transistor run of overload recovery is not built (signoff/pending) |
 | R7 midscale DNL bench converted around the ideal transition | `adc_trim` moves VIN until a conversion gives 510 or 511 and fails otherwise; tests/test_adcmeas.py plants a 10 mV comparator offset (+/-) in a charge-level model of the conversion and checks that the search ends there. Where inputs under 0.5 LSB apart give 509 and 512 (codes 510 and 511 missing at that trim code, as at ff_85C_1v32 at code 8), the pair of trim codes moves away from that code (`pick_codes`; tests with widths of -1.7 to -2 LSB at one or more codes, and a pair that can't be found, which fails) | tests pass (`make test`) |
 | R8 CI time | seconds per transistor conversion and the CI time recorded in README | one conversion about 140 s in the sign-off (227 MOS, 8 cores busy; 182 s with 248 MOS before); the whole CI passed in 26 min 21 s on a clean clone of 15a9fb9 (sign-off 1574 s, 201.0 CPU-minutes); see R14 |
 | R9 one trim step left 0.33 LSB | `trim_steps`: C1/C2 at all 16 codes, rows trim_step_min, trim_step_max, trim_monotonic at every corner | see README results table |
-| R10 three dead cycles per bit | slot table in rtl/sar_seq.sv; the phases of one whole-ADC frame on transistors read h by h against the slot table (docs/conversion.md); the logic bench's check of every pair of phases is not built yet | phases match the slot table in the one frame read; logic bench open on signoff/pending |
+| R10 three dead cycles per bit | slot table in rtl/sar_seq.sv; the phases of one whole-ADC frame on transistors read h by h against the slot table (docs/conversion.md); the logic bench checks every phase at every half-cycle against its own copy of the slot table, and the ten pairs of phases that must not overlap, at least half a cycle apart; planted fault logic_overlap (phiR closing over phi2's last half-cycle) | met on the model (failures 0, clean CI run of 7b96402); the planted fault fails logic_bench (4,663 failures in a run of a patched copy, stand-in model; the sign-off's fault check passed in the clean CI run of 7b96402) |
 | R11 a held copy of VG is not a reset | C2 reset through the op-amp in unity gain (phiR, phi6, phi3 with phiF open) in rtl/sar_seq.sv; `opamp_ug` (row opamp_pm_unity, >= 45 deg with C2 as load); `bit_cycle` | see README results table |
 | S1 midscale DNL bench blind to errors equal in every slot | `adc_trim` takes the width of code 511 from one conversion that gives 511: last strobe value less the MSB strobe value (tools/adcmeas/codes.py, width_511); test_width_sees_errors_equal_in_every_slot puts +30 uV after every strobe and reads 1.46 LSB, where final residues read 1.00 | fixed; test passes |
-| S2 overload reset fires on valid inputs near the range ends in MODE = 1 | the automatic reset on four end codes is removed from rtl/sar_seq.sv; CF is cleared only by RST_N, on entering MODE = 1 and in every Nyquist sampling slot. A recovery run after a long overload needs the model | fixed in the logic; recovery bench open on signoff/pending |
+| S2 overload reset fires on valid inputs near the range ends in MODE = 1 | the automatic reset on four end codes is removed from rtl/sar_seq.sv; CF is cleared only by RST_N, on entering MODE = 1 and in every Nyquist sampling slot. A recovery run after a long overload needs the model | fixed in the logic; recovery bench open on signoff/pending; the logic bench's recovery case: 48 frames at 0.245 V and at 0.855 V in MODE = 1, back in range within 4 frames (a bound taken from the swing arithmetic, not a specification limit), met on the model at ideal values |
 | S3 phi4's lifted gate exceeds 1.65 V at the start of a sample | phi4's gate is lifted from node A (its A side), not from VIN: G - A = k VDD whatever VIN (analog/switches.spice); `switch_stress` prints the peak gate-to-terminal voltage of every lifted device (row gate_stress, max 1.65 V, every corner; also at the crossings, docs/crossings.md) | fixed another way than suggested: 1.41 to 1.49 V at the four corners in the CI run of fa7c3bf (the bench steps at 1 ns since it stopped at ff_85C_1v32), 1.21 to 1.609 V at the four crossings |
 | S4 power row leaves out the sequencer | adc_dc adds the sequencer's 20 uW budget to the measured analog power until the routed sequencer's power exists | measured, not yet in power_typical: the routed sequencer (bench flow, row sequencer_power): 13.76 uW at typical, 1.20 V, 2 MHz, activity of three frames on the routed netlist (signoff sim run of the flow bench); adc_dc still adds the 20 uW budget |
 | R12 noise floor above both SNDR rows | `noise_table` prints `n_cf_uv` (charge put on CF: sampling, CF reset, C1, transfers, shares, step-backs, C2 resets) and `n_decision_uv` (op-amp at the strobe, and the comparator, now simulated in the same bench) beside the total; rows noise_cf (150 uV) and noise_decision (30 uV) at every corner, estimates from .noise; four attempts in scratch copies (docs/failures.md, noise): a 40 pF low-pass ahead of the comparator, the comparator's capacitors at 6 pF, Cc at 7.5 pF, and the first and third together | open: both rows and noise_total miss (best of the attempts 160.5 / 189.4 uV on CF and 38.6 / 43.9 uV at the decision, tt / ff_85C_1v32); on signoff/pending with the analysis |
