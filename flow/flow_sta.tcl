@@ -2,17 +2,8 @@
 # Environment: ODB (6_final.odb), LIB (that corner's Liberty), SDC, SPEF (the
 # flow's extraction of 6_final). A 5% derate: late paths 1.05, early 0.95, on
 # cells and wires, data and clock. Ends with report_worst_slack -max and -min.
-foreach v {ODB LIB SDC SPEF} {
-  if { ![info exists ::env($v)] || ![file exists $::env($v)] } {
-    puts "flow_sta: missing $v"
-    exit 1
-  }
-}
-read_db $::env(ODB)
-read_liberty $::env(LIB)
-read_sdc $::env(SDC)
-read_spef $::env(SPEF)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] read_routed.tcl]
+read_routed flow_sta {ODB LIB SDC SPEF}
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 report_checks -path_delay max -group_path_count 3 -digits 4
