@@ -68,28 +68,34 @@ def inline(path):
     return "".join(out)
 
 
-def run_deck(name, title, params, body):
-    """Write and run one deck in its own folder: the signoff header and cells,
-    `params` (.param lines) and the inlined bench file `body`. Returns the folder."""
-    folder = os.path.join(RUN, name)
+def run_spice(folder, title, text, who="adc_trim", timeout=1800):
+    """Write and run one deck in `folder`: a title line, the signoff header and
+    cells, then `text`. Stops with a message naming `who` when ngspice fails."""
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as fh:
-        fh.write(f"adc_trim {name}: {title}\n")
+        fh.write(f"{title}\n")
         fh.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
         fh.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
-        fh.write(params)
-        fh.write(inline(os.path.join(ROOT, "benches", body)))
+        fh.write(text)
         fh.write("\n.end\n")
     with open(os.path.join(folder, "run.log"), "w") as log:
         proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=1800)
+                              stderr=subprocess.STDOUT, timeout=timeout)
     if proc.returncode != 0:
-        sys.exit(f"adc_trim: ngspice failed in {folder} (exit {proc.returncode})")
+        sys.exit(f"{who}: ngspice failed in {folder} (exit {proc.returncode})")
     with open(os.path.join(folder, "run.log")) as fh:
         text = fh.read()
     if "rror" in text and ("Simulation interrupted" in text or "aborted" in text):
-        sys.exit(f"adc_trim: ngspice error in {folder}")
+        sys.exit(f"{who}: ngspice error in {folder}")
+    return text
+
+
+def run_deck(name, title, params, body):
+    """One deck of adc_trim in its own folder: `params` (.param lines) and the
+    inlined bench file `body` after the signoff header and cells. Returns the folder."""
+    folder = os.path.join(RUN, name)
+    run_spice(folder, f"adc_trim {name}: {title}", params + inline(os.path.join(ROOT, "benches", body)))
     return folder
 
 

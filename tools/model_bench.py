@@ -30,7 +30,7 @@ import sys
 
 import numpy as np
 
-from tools.adc_trim import inline
+from tools.adc_trim import inline, run_spice
 from tools.adcmeas.dynamic import code_width, ramp_dnl, sndr_db
 
 ROOT = os.getcwd()
@@ -56,27 +56,13 @@ def fail(msg):
 
 def block_run(bench):
     """Run benches/BENCH.sp as its own deck with the signoff header and cells; return its figures."""
-    folder = os.path.join(RUN, bench)
-    os.makedirs(folder, exist_ok=True)
-    lines = inline(os.path.join(ROOT, "benches", bench + ".sp")).splitlines()
     body = []
-    for line in lines[1:]:                       # the title line is replaced
+    for line in inline(os.path.join(ROOT, "benches", bench + ".sp")).splitlines()[1:]:  # the title is replaced
         if re.match(r"^\s*\.param\s+vdd\s*=", line, re.I) or re.match(r"^\s*\.end\s*$", line, re.I):
-            continue                             # the header sets vdd; .end is written below
+            continue                             # the header sets vdd; run_spice writes .end
         body.append(line)
-    deck = os.path.join(folder, "run.sp")
-    with open(deck, "w") as fh:
-        fh.write(f"model: block run {bench}\n")
-        fh.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
-        fh.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
-        fh.write("\n".join(body))
-        fh.write("\n.end\n")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              timeout=900)
-    text = open(os.path.join(folder, "run.log")).read()
-    if proc.returncode != 0:
-        fail(f"ngspice failed in {folder} (exit {proc.returncode})")
+    text = run_spice(os.path.join(RUN, bench), f"model: block run {bench}", "\n".join(body), who="model",
+                     timeout=900)
     figs = {}
     for line in text.splitlines():
         m = FIG.match(line)
