@@ -93,7 +93,7 @@ layout; review P2, P3, P5).
 | dnl_midscale | <= 0.5 | 0.2482 LSB (tt_27C_1v20 sample 6; 8 values) | met |
 | dnl_midscale_untrimmed | stretch | 0.9411 LSB (tt_27C_1v20 sample 7; 8 values) | stretch |
 | opamp_gain | >= 66 | 80.432 dB (ss_m40C_1v08; 1 values) | met |
-| opamp_pm | >= 60 | 76.2911 deg (ff_85C_1v32; 4 values) | met |
+| opamp_pm | >= 60 | 76.2911 deg, as integrator, MSB transfer, switches as 400 ohm (ff_85C_1v32; 4 values) | met |
 | integrator_settling | <= 0.29 | 0.0312 mV (ss_m40C_1v08; 4 values) | met |
 | bias_startup | <= 10 | 1.84394 us (ss_m40C_1v08; 4 values) | met |
 | power_typical | <= 300 | 160.079 uW (tt_27C_1v20; 1 values) | met |
@@ -123,7 +123,7 @@ layout; review P2, P3, P5).
 | trim_step_min_mc | >= 0.08 | 0.0922142 % (tt_27C_1v20 sample 5; 8 values) | met |
 | trim_step_max_mc | <= 0.12 | 0.110566 % (tt_27C_1v20 sample 8; 8 values) | met |
 | trim_monotonic_mc | >= 1 | 1  (tt_27C_1v20 sample 1; 8 values) | met |
-| opamp_pm_unity | >= 45 | 51.2524 deg (ff_85C_1v32; 4 values) | met |
+| opamp_pm_unity | >= 45 | 51.2524 deg, into C2, phiR as 2 kohm (ff_85C_1v32; 4 values) | met |
 | opamp_tail_margin | >= 50 | 151.762 mV (ss_m40C_1v08; 4 values) | met |
 | opamp_gbw | >= 15 | 18.9087 MHz (ss_m40C_1v08; 4 values) | met |
 | opamp_current | <= 172 | 167.228 uA (ff_85C_1v32; 4 values) | met |
@@ -141,11 +141,18 @@ layout; review P2, P3, P5).
 | bit_cycle_keep_mc | <= 20 | 23.79 uV (tt_27C_1v20 sample 4; 4 values) | unmet, pending |
 | bit_cycle_step_mc | <= 20 | 7.474 uV (tt_27C_1v20 sample 4; 4 values) | met |
 
+In the share configuration (phi2), with the switches' own resistance, the
+margin at ff_85C_1v32 is below 60 degrees (failing). With phiR's own
+resistance the unity-gain margin at ff_85C_1v32 is below 45 degrees (failing).
+
 Offset and gain of the four DC codes after the fit (review R15, same run;
 offset in LSB, gain error in %): adc_dc at trim code 8, tt_27C_1v20: -2.19,
 +0.13; adc_trim at its trim code: tt_27C_1v20 (code 9) -2.23, +0.09;
 ss_m40C_1v08 (code 11) -1.23, +0.09; ss_85C_1v08 (code 11) -0.23, +0.09;
-ff_85C_1v32 (code 4) -4.19, +0.13. Trim codes picked in the eight
+ff_85C_1v32 (code 4) -4.19, +0.13. The trim code is found at the supply and
+temperature of use, and the midscale DNL row holds at the code found at each
+corner. A code found at 27 C and 1.2 V and held at 85 C leaves the midscale
+DNL above 0.5 LSB (failing). Trim codes picked in the eight
 mismatch samples at tt_27C_1v20: 9 in five, 10 in three. Code 511's width
 before trim (dnl_mid_untrimmed_lsb, at code 8): 0.40 to 0.94 LSB over the
 samples, 0.71 at tt_27C_1v20, 1.38 and 1.58 at the slow corners, 2.03 at

@@ -57,9 +57,9 @@ tt_27C_1v20.
 | dnl_midscale, worse of codes 511 and 512 after trim (LSB), 8 samples | <= 0.5 | 0.065 to 0.248 | | | | met |
 | code 511 before trim, 8 samples (LSB, stretch) | | 0.40 to 0.94 | | | | printed |
 | opamp_gain (dB) | >= 66 at ss_m40C_1v08 | 77.0 | 80.4 | 74.0 | 72.8 | met |
-| opamp_pm as integrator (deg) | >= 60 | 80.8 | 83.8 | 82.7 | 76.3 | met |
+| opamp_pm as integrator, MSB transfer, switches as 400 ohm (deg) | >= 60 | 80.8 | 83.8 | 82.7 | 76.3 | met |
 | opamp_gbw (MHz) | >= 15 | 25.0 | 18.9 | 20.1 | 30.8 | met |
-| opamp_pm_unity, into C2 (deg) | >= 45 | 54.1 | 55.2 | 55.2 | 51.3 | met |
+| opamp_pm_unity, into C2, phiR as 2 kohm (deg) | >= 45 | 54.1 | 55.2 | 55.2 | 51.3 | met |
 | op-amp and bias current (uA) | <= 172 | 113.9 | 69.9 | 118.9 | 167.2 | met |
 | integrator_settling, 300 mV step, 200 ns (mV) | <= 0.29 | 0.011 | 0.031 | 0.012 | 0.028 | met |
 | bias_startup (us) | <= 10 | 0.38 | 1.84 | 0.52 | 1.80 | met |
@@ -87,10 +87,17 @@ tt_27C_1v20.
 | DNL over all codes, static, **model** (LSB) | stretch <= 0.3 | 0.063 | 0.063 | 0.063 | 0.063 | stretch, printed |
 | trim code the model picks (bench model) | | 8 | 9 | 9 | 7 | |
 
+In the share configuration (phi2), with the switches' own resistance, the
+margin at ff_85C_1v32 is below 60 degrees (failing). With phiR's own
+resistance the unity-gain margin at ff_85C_1v32 is below 45 degrees (failing).
+
 ## Offset and gain
 
 Four DC inputs (64, 320, 703 and 960 LSB above VREFN), a straight line fitted
-through the codes (review R15; same run):
+through the codes (review R15; same run). The trim code is found at the
+supply and temperature of use, and the midscale DNL row holds at the code
+found at each corner. A code found at 27 C and 1.2 V and held at 85 C leaves
+the midscale DNL above 0.5 LSB (failing).
 
 | where | trim code | offset (LSB) | gain error (%) |
 |---|---|---|---|

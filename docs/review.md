@@ -40,3 +40,4 @@ the op-amp as extracted (README, Layout).
 | P5 trim centre off on the drawn DAC (found by trim_steps on the extracted second drawing and adc_trim in the CI run of ab3e421) | trim_steps on the extracted DAC at four corners and with 8 mismatch samples at tt_27C_1v20 and ff_85C_1v32; `signoff run signoff/layout_dac.toml`; adc_trim at ff_85C_1v32 (`signoff sim`, extracted blocks) | fixed (e79b644: Cfix's cap 18.0 um, Ct 3.065 um): ratio_share_c8_pct -0.008 / -0.093 / -0.094 / +0.097% (was +0.90 / +0.82 / +0.82 / +1.00%), steps 0.092 to 0.111% with mismatch, monotonic; layout_dac SIGNOFF PASS; adc_trim at ff_85C_1v32 trims to code 2, codes_trimmed 0.31 LSB (signoff sim, old switches); clean CI run of edbd39e: trim codes 9 (tt), 11 (ss_m40C and ss_85C), 4 (ff), 9 or 10 in the eight samples; codes_trimmed 0.43 LSB, dnl_midscale 0.248 LSB |
 | P6 switch_stress had no operating point at ss_m40C_1v08 with the extracted switches | switch_stress at ss_m40C_1v08, tt_27C_1v20, ff_85C_1v32 (`signoff sim`, extracted switches) with 1 Tohm from every node to ground | fixed in the bench (bf203e7): gate_stress 1.395 / 1.473 / 1.533 V (limit 1.65); the cause was not traced |
 | P7 whole-converter run stopped by a time reversal in the co-simulation (bit_cycle, ss_m40C_1v08, after P3's fix) | the same run with d_cosim's delay at its default 1 ns (was 0.3 ns), reading ngspice's d_cosim source for the cause | ran to its end (bf203e7); a run that stops this way gives no figure and fails its row, so any recurrence shows in CI |
+| P8 margins and trim code stated beyond their runs | opamp_ac share configuration; opamp_ac, opamp_ug with own switch Ron, ff_85C_1v32; 27 C code held at ss_85C_1v08 (scratch, outside CI) | below 60 and 45 deg; DNL above 0.5 LSB; documented as failing |
